@@ -32,10 +32,13 @@ cin_rst   rst_n 0 10f
 cin_recal recal 0 10f
 
 * ---------------------------------------------------------------- input, 100 ohm per side at VCM
-* A 250 kHz tone of 20 mV differential checks that the filter passes signal
-* after the supply ramp in the transient.  The AC and noise input is vinp.
-vinp inp_s vcm dc 0 ac 0.5  sin(0  10m 250k 0)
-vinn inn_s vcm dc 0 ac -0.5 sin(0 -10m 250k 0)
+* The driving stage takes its common mode from VCM through its own CMFB and
+* draws no current from it, as ecm does. A 250 kHz tone of 20 mV differential
+* checks that the filter passes signal after the supply ramp in the transient.
+* The AC and noise input is vinp.
+ecm  cm_s  0 vcm 0 1
+vinp inp_s cm_s dc 0 ac 0.5  sin(0  10m 250k 0)
+vinn inn_s cm_s dc 0 ac -0.5 sin(0 -10m 250k 0)
 xrinp inp_s inp rppd_100
 xrinn inn_s inn rppd_100
 
@@ -133,9 +136,10 @@ xr2 m b 0 rppd w=0.5u l=95u b=0 m=1
 xc a b cap_cmim w=25.6u l=25.6u m=1
 .ends
 
+.option klu
+
 .control
 set num_threads=1
-option interp
 set wr_singlescale
 set wr_vecnames
 
@@ -143,14 +147,25 @@ set wr_vecnames
 save v(vdda) v(vddt) v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm)
 + v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ i(vdda) i(vddt)
-tran 2n 52u 0 5n
++ v(xana.clkd) i(vdda) i(vddt)
+tran 2n 52u 0 20n
 let vsup = v(vdda)[length(v(vdda))-1]
 let vhalf = vsup/2
 
 meas tran t_rel when v(rst_n)=vhalf rise=1
 meas tran t_done when v(done)=vhalf rise=1
 let done_us = (t_done - t_rel)*1e6
+
+* ---------------------------------------------------------------- CLKD delay and window error
+* Taken on the cycle after 15.2 us, inside phase 1 at every corner. The
+* window is CLKD's low time, so its error is the rising delay less the falling.
+meas tran t_ck_r when v(clk)=vhalf rise=1 td=15.2u
+meas tran t_cd_r when v(xana.clkd)=vhalf rise=1 td=15.2u
+meas tran t_ck_f when v(clk)=vhalf fall=1 td=15.2u
+meas tran t_cd_f when v(xana.clkd)=vhalf fall=1 td=15.2u
+let clkd_rise_ns = (t_cd_r - t_ck_r)*1e9
+let clkd_fall_ns = (t_cd_f - t_ck_f)*1e9
+let window_err_ns = clkd_rise_ns - clkd_fall_ns
 
 * ---------------------------------------------------------------- supply currents after DONE
 let t_p0 = t_done + 2u
@@ -160,7 +175,9 @@ meas tran i_t avg i(vddt) from=t_p0 to=t_p1
 let filter_mw = -i_a*vsup*1e3
 let master_off_ua = -i_t*1e6
 
-* ---------------------------------------------------------------- latched word and transient data
+* ---------------------------------------------------------------- latched word
+* Comparisons are written gt, since ">" redirects output in ngspice's
+* control language.
 let t_code = t_done + 1u
 meas tran c5 find v(code5) at=t_code
 meas tran c4 find v(code4) at=t_code
@@ -168,14 +185,21 @@ meas tran c3 find v(code3) at=t_code
 meas tran c2 find v(code2) at=t_code
 meas tran c1 find v(code1) at=t_code
 meas tran c0 find v(code0) at=t_code
-let b5 = c5 > vhalf
-let b4 = c4 > vhalf
-let b3 = c3 > vhalf
-let b2 = c2 > vhalf
-let b1 = c1 > vhalf
-let b0 = c0 > vhalf
+let b5 = c5 gt vhalf
+let b4 = c4 gt vhalf
+let b3 = c3 gt vhalf
+let b2 = c2 gt vhalf
+let b1 = c1 gt vhalf
+let b0 = c0 gt vhalf
 let code = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
-linearize v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
+
+echo "done_us = $&done_us"
+echo "code = $&code"
+echo "clkd_rise_ns = $&clkd_rise_ns"
+echo "clkd_fall_ns = $&clkd_fall_ns"
+echo "window_err_ns = $&window_err_ns"
+echo "filter_mw = $&filter_mw"
+echo "master_off_ua = $&master_off_ua"
 wrdata calib_tran.txt v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
 
 * ---------------------------------------------------------------- static word for .ac and .noise
@@ -185,16 +209,14 @@ let lv_c3 = b3*vsup
 let lv_c2 = b2*vsup
 let lv_c1 = b1*vsup
 let lv_c0 = b0*vsup
-let lv_done = vsup
-let lv_pd = vsup
 alter @vs_c5[dc] = lv_c5
 alter @vs_c4[dc] = lv_c4
 alter @vs_c3[dc] = lv_c3
 alter @vs_c2[dc] = lv_c2
 alter @vs_c1[dc] = lv_c1
 alter @vs_c0[dc] = lv_c0
-alter @vs_done[dc] = lv_done
-alter @vs_pd[dc] = lv_pd
+alter @vs_done[dc] = vsup
+alter @vs_pd[dc] = vsup
 alter @rb_c5[resistance] = 1e12
 alter @rs_c5[resistance] = 1
 alter @rb_c4[resistance] = 1e12
@@ -227,19 +249,20 @@ alter @rb_sw2[resistance] = 1e12
 alter @rs_sw2[resistance] = 1
 alter @rb_pd[resistance] = 1e12
 alter @rs_pd[resistance] = 1
+
+* ---------------------------------------------------------------- response and noise at the latched word
+save v(outp) v(outn)
 ac dec 200 10k 20meg
 let hdiff = v(outp) - v(outn)
 wrdata calib_ac.txt hdiff
 
-noise v(outp, outn) vinp dec 50 10k 1meg
+* noise refuses KLU, and writes nothing while the transient's save list holds
+option sparse
+save all
+noise v(outp,outn) vinp dec 50 10k 1meg
 setplot noise2
 let noise_uvrms = inoise_total*1e6
-
-* ---------------------------------------------------------------- figures
-echo "done_us = $&done_us"
-echo "filter_mw = $&filter_mw"
-echo "master_off_ua = $&master_off_ua"
-echo "code = $&code"
 echo "noise_uvrms = $&noise_uvrms"
+rusage totaltime
 .endc
 .end

@@ -11,15 +11,16 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, attenuation, final_word, phase_words, ripple_edge, tone_amplitude  # noqa: E402
+from measure import (MeasureError, attenuation, check_operating_points, final_word, phase_words,  # noqa: E402
+                     ripple_edge, tone_amplitude)
 
 TONE_HZ = 250e3
 TONE_IN_V = 0.02
 STOP_HZ = 4e6
 
 
-def read_table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Names and data of a wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
@@ -31,6 +32,13 @@ def read_table(path):
         raise MeasureError(f"{path}: unparsed line ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns under {len(header)} names")
+    return header, data
+
+
+def read_table(path):
+    header, data = read_columns(path)
+    if len(set(name.lower() for name in header)) != len(header):
+        raise MeasureError(f"{path}: repeated column names")
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
@@ -42,12 +50,12 @@ def column(table, name):
 
 
 def response(folder):
-    table = read_table(os.path.join(folder, "calib_ac.txt"))
-    freq = list(table.values())[0]
-    names = list(table)
-    if len(names) != 3:
+    """A complex vector is written as two columns under one name, real then imaginary."""
+    header, data = read_columns(os.path.join(folder, "calib_ac.txt"))
+    if len(header) != 3 or header[1] != header[2]:
         raise MeasureError("calib_ac.txt must hold frequency, real and imaginary parts")
-    h = table[names[1]] + 1j * table[names[2]]
+    freq = data[:, 0]
+    h = data[:, 1] + 1j * data[:, 2]
     if np.any(h == 0):
         raise MeasureError("zero gain in the sweep")
     return freq, 20 * np.log10(np.abs(h))
@@ -69,6 +77,8 @@ def cycle_samples(table, vhalf):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, "run.log")) as handle:
+        check_operating_points(handle.read())
 
     freq, gain_db = response(folder)
     edge = ripple_edge(freq, gain_db)

@@ -128,3 +128,21 @@ def phase_words(samples):
     if missing:
         raise MeasureError(f"no complete word for phases {missing}")
     return [words[key] for key in order]
+
+
+# ---------------------------------------------------------------- operating point
+TRANSIENT_OP = "transient op started"
+
+
+def check_operating_points(log_text):
+    """Raise unless every operating point in an ngspice log converged by itself.
+
+    ngspice falls back to a transient operating point when Newton, gmin and
+    source stepping all fail, and that point can leave a latch or a start-up
+    circuit anywhere, so the fallback counts as a failed operating point.
+    """
+    if not log_text.strip():
+        raise MeasureError("the simulator log is empty")
+    fallbacks = log_text.lower().count(TRANSIENT_OP)
+    if fallbacks:
+        raise MeasureError(f"{fallbacks} operating point(s) reached only by ngspice's transient fallback")

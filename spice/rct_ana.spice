@@ -64,28 +64,28 @@ cw_m0  M0  VSS 10f
 
 * ---------------------------------------------------------------- delayed tuning clock
 * The clock is gated off in power-down so that VDDT carries leakage only.
-* Sixteen delay cells give 5.5 ns at fast_hot and 9 ns at slow_cold, so every
-* control has settled before the reset switch opens.
-xpdb  PDB  PD  VDDT VSS sg13g2_inv_1
-xcken CLKG CLK PDB VDDT VSS sg13g2_and2_1
-xdl1  CK1  CLKG VDDT VSS sg13g2_dlygate4sd3_1
-xdl2  CK2  CK1  VDDT VSS sg13g2_dlygate4sd3_1
-xdl3  CK3  CK2  VDDT VSS sg13g2_dlygate4sd3_1
-xdl4  CK4  CK3  VDDT VSS sg13g2_dlygate4sd3_1
-xdl5  CK5  CK4  VDDT VSS sg13g2_dlygate4sd3_1
-xdl6  CK6  CK5  VDDT VSS sg13g2_dlygate4sd3_1
-xdl7  CK7  CK6  VDDT VSS sg13g2_dlygate4sd3_1
-xdl8  CK8  CK7  VDDT VSS sg13g2_dlygate4sd3_1
-xdl9  CK9  CK8  VDDT VSS sg13g2_dlygate4sd3_1
-xdl10 CK10 CK9  VDDT VSS sg13g2_dlygate4sd3_1
-xdl11 CK11 CK10 VDDT VSS sg13g2_dlygate4sd3_1
-xdl12 CK12 CK11 VDDT VSS sg13g2_dlygate4sd3_1
-xdl13 CK13 CK12 VDDT VSS sg13g2_dlygate4sd3_1
-xdl14 CK14 CK13 VDDT VSS sg13g2_dlygate4sd3_1
-xdl15 CK15 CK14 VDDT VSS sg13g2_dlygate4sd3_1
-xdl16 CK16 CK15 VDDT VSS sg13g2_dlygate4sd3_1
-xckd  CLKD CK16 VDDT VSS sg13g2_buf_2
-cw_clkd CLKD VSS 20f
+* Two equal stages of an inverter driving an RC (28 kohm, 190 fF) into the
+* next inverter give each CLK edge one charging and one discharging ramp, so
+* both edges are delayed alike and CLKD's low time stays the window. Three
+* inverters between the stages hand the second RC a sharp edge, as the first
+* gets. An RC ramp is one switching event, where a chain of delay cells took
+* hundreds of time steps per edge.
+xpdb    PDB   PD    VDDT VSS sg13g2_inv_1
+xcken   CLKG  CLK   PDB  VDDT VSS sg13g2_and2_1
+
+xdly0   DLY0  CLKG  VDDT VSS sg13g2_inv_1
+xrdly1  DLY0  RC1   VSS  rppd w=1e-6 l=107.5e-6 b=0 m=1
+xcdly1  RC1   VSS   cap_cmim w=11.2e-6 l=11.2e-6 m=1
+
+xdly1   DLY1  RC1   VDDT VSS sg13g2_inv_1
+xdly2   DLY2  DLY1  VDDT VSS sg13g2_inv_1
+xdly3   DLY3  DLY2  VDDT VSS sg13g2_inv_1
+xrdly2  DLY3  RC2   VSS  rppd w=1e-6 l=107.5e-6 b=0 m=1
+xcdly2  RC2   VSS   cap_cmim w=11.2e-6 l=11.2e-6 m=1
+
+xdly4   DLY4  RC2   VDDT VSS sg13g2_inv_1
+xckd    CLKD  DLY4  VDDT VSS sg13g2_inv_2
+cw_clkd CLKD  VSS   20f
 
 * ---------------------------------------------------------------- master
 xmaster VDDT VSS IBT CLKD PD SW1 SW2 M5 M4 M3 M2 M1 M0 CMP rct_master

@@ -1,98 +1,87 @@
-* ----------------------------------------------------------------------
-* rct_filter.spice : fourth-order Chebyshev slave filter, two MFB biquads
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* rct_filter.spice  slave filter, two fully differential MFB biquads
+* ----------------------------------------------------------------------------
 
-* ======================================================================
-* Resistor strings of the rppd unit (w=1u l=4u)
-* ======================================================================
+* ---------------------------------------------------------------- resistor unit
+* The unit shared with the master's R1 and R2: 4.95 kohm at tt, 1.4 % of it in
+* the contact heads. Every tracking resistor is a series-parallel set of it.
+.subckt rct_runit A B VSS
+xr A B VSS rppd w=1e-6 l=19e-6 b=0 m=1
+.ends rct_runit
 
-.subckt rct_rser9 A B VSS
-XR1 A N1 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR2 N1 N2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR3 N2 N3 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR4 N3 N4 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR5 N4 N5 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR6 N5 N6 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR7 N6 N7 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR8 N7 N8 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR9 N8 B VSS rppd w=1e-6 l=4e-6 m=1 b=0
-.ends rct_rser9
+* ---------------------------------------------------------------- biquad A network
+* R1 1 unit, R2 4 units, R3 1 unit, gain R2/R1 = 4
+* C1 is split into two banks of opposite orientation, so that both X nodes
+* see the same switch junctions.
+.subckt rct_net_a INP INN XP XN OUTP OUTN VGP VGN VSS D5 D4 D3 D2 D1 D0
+xr1p  INP XP  VSS rct_runit
+xr1n  INN XN  VSS rct_runit
+xr2p1 XP  R2P1 VSS rct_runit
+xr2p2 R2P1 R2P2 VSS rct_runit
+xr2p3 R2P2 R2P3 VSS rct_runit
+xr2p4 R2P3 OUTN VSS rct_runit
+xr2n1 XN  R2N1 VSS rct_runit
+xr2n2 R2N1 R2N2 VSS rct_runit
+xr2n3 R2N2 R2N3 VSS rct_runit
+xr2n4 R2N3 OUTP VSS rct_runit
+xr3p  XP  VGP VSS rct_runit
+xr3n  XN  VGN VSS rct_runit
 
-.subckt rct_rser11 A B VSS
-XR1 A N1 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR2 N1 N2 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR3 N2 N3 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR4 N3 N4 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR5 N4 N5 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR6 N5 N6 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR7 N6 N7 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR8 N7 N8 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR9 N8 N9 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR10 N9 N10 VSS rppd w=1e-6 l=4e-6 m=1 b=0
-XR11 N10 B VSS rppd w=1e-6 l=4e-6 m=1 b=0
-.ends rct_rser11
-
-* 22 units, 24.1 kohm
-.subckt rct_rser22 A B VSS
-XS1 A N1 VSS rct_rser11
-XS2 N1 B VSS rct_rser11
-.ends rct_rser22
-
-* ======================================================================
-* Filter
-* ======================================================================
-
-.subckt rct_filter VDDA VSS INP INN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0
-
-* biquad A, f0 0.597 MHz, Q 0.705, gain 4
-* R1 6.04k (two strings of 11), R2 24.1k, R3 4.94k (two strings of 9)
-XR1AP1 INP XAP VSS rct_rser11
-XR1AP2 INP XAP VSS rct_rser11
-XR1AN1 INN XAN VSS rct_rser11
-XR1AN2 INN XAN VSS rct_rser11
-XR2AP  XAP OAN VSS rct_rser22
-XR2AN  XAN OAP VSS rct_rser22
-XR3AP1 XAP VGAP VSS rct_rser9
-XR3AP2 XAP VGAP VSS rct_rser9
-XR3AN1 XAN VGAN VSS rct_rser9
-XR3AN2 XAN VGAN VSS rct_rser9
-
-* C1 is split into two banks of opposite orientation so both X nodes see the same switch junctions
-XC1A1 XAP XAN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=25
-XC1A2 XAN XAP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=25
-XC2AP OAN VGAP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=10
-XC2AN OAP VGAN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=10
-
-XOA VDDA VSS VGAP VGAN OAP OAN VCM VBN D5 D4 D3 D2 D1 D0 rct_opamp
-
-* biquad B, f0 1.031 MHz, Q 2.94, gain 1
-* R1 = R2 = 12.1k, R3 6.04k (two strings of 11)
-XR1BP  OAP XBP VSS rct_rser11
-XR1BN  OAN XBN VSS rct_rser11
-XR2BP  XBP OUTN VSS rct_rser11
-XR2BN  XBN OUTP VSS rct_rser11
-XR3BP1 XBP VGBP VSS rct_rser11
-XR3BP2 XBP VGBP VSS rct_rser11
-XR3BN1 XBN VGBN VSS rct_rser11
-XR3BN2 XBN VGBN VSS rct_rser11
-
-XC1B1 XBP XBN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=40
-XC1B2 XBN XBP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=40
-XC2BP OUTN VGBP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=4
-XC2BN OUTP VGBN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=4
-
-XOB VDDA VSS VGBP VGBN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0 rct_opamp
+xc1p XP XN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=28
+xc1n XN XP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=28
+xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=11
+xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=11
 
 * wire estimates
-CWXAP XAP  VSS 30f
-CWXAN XAN  VSS 30f
-CWOAP OAP  VSS 40f
-CWOAN OAN  VSS 40f
-CWXBP XBP  VSS 30f
-CWXBN XBN  VSS 30f
-CWVGA VGAP VSS 10f
-CWVGB VGAN VSS 10f
-CWVGC VGBP VSS 10f
-CWVGD VGBN VSS 10f
+cwxp XP  VSS 30f
+cwxn XN  VSS 30f
+cwgp VGP VSS 10f
+cwgn VGN VSS 10f
+.ends rct_net_a
+
+* ---------------------------------------------------------------- biquad B network
+* R1 2 units, R2 2 units, R3 2.5 units (two in series and a parallel pair)
+.subckt rct_net_b INP INN XP XN OUTP OUTN VGP VGN VSS D5 D4 D3 D2 D1 D0
+xr1p1 INP R1P VSS rct_runit
+xr1p2 R1P XP  VSS rct_runit
+xr1n1 INN R1N VSS rct_runit
+xr1n2 R1N XN  VSS rct_runit
+xr2p1 XP  R2P VSS rct_runit
+xr2p2 R2P OUTN VSS rct_runit
+xr2n1 XN  R2N VSS rct_runit
+xr2n2 R2N OUTP VSS rct_runit
+xr3p1 XP  R3P1 VSS rct_runit
+xr3p2 R3P1 R3P2 VSS rct_runit
+xr3p3 R3P2 VGP VSS rct_runit
+xr3p4 R3P2 VGP VSS rct_runit
+xr3n1 XN  R3N1 VSS rct_runit
+xr3n2 R3N1 R3N2 VSS rct_runit
+xr3n3 R3N2 VGN VSS rct_runit
+xr3n4 R3N2 VGN VSS rct_runit
+
+xc1p XP XN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=41
+xc1n XN XP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=41
+xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=2
+xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=2
+
+* wire estimates
+cwxp XP  VSS 30f
+cwxn XN  VSS 30f
+cwgp VGP VSS 10f
+cwgn VGN VSS 10f
+.ends rct_net_b
+
+* ---------------------------------------------------------------- filter
+.subckt rct_filter VDDA VSS INP INN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0
+
+xna INP INN XAP XAN OAP OAN VGAP VGAN VSS D5 D4 D3 D2 D1 D0 rct_net_a
+xoa VDDA VSS VGAP VGAN OAP OAN VCM VBN D5 D4 D3 D2 D1 D0 rct_opamp
+
+xnb OAP OAN XBP XBN OUTP OUTN VGBP VGBN VSS D5 D4 D3 D2 D1 D0 rct_net_b
+xob VDDA VSS VGBP VGBN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0 rct_opamp
+
+* wire estimates, op-amp A to biquad B
+cwoap OAP VSS 40f
+cwoan OAN VSS 40f
 
 .ends rct_filter

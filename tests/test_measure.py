@@ -13,9 +13,11 @@ from scipy import signal
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import MeasureError, attenuation, final_word, phase_words, ripple_edge, tone_amplitude  # noqa: E402
+from measure import (MeasureError, attenuation, check_operating_points, final_word, phase_words,  # noqa: E402
+                     ripple_edge, tone_amplitude)
 
 FREQ = np.logspace(4, np.log10(20e6), 2001)
+CLEAN_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
 
 
 def chebyshev_db(edge_hz, gain=4.0, ripple_db=0.5):
@@ -151,8 +153,62 @@ def test_post_fails_on_missing_folder(tmp_path):
 
 
 def test_post_fails_on_garbled_data(tmp_path):
-    (tmp_path / "calib_ac.txt").write_text("frequency hdiff_re hdiff_im\n1e4 4.0 0.0\n2e4 four 0.0\n")
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    (tmp_path / "calib_ac.txt").write_text("frequency hdiff hdiff\n1e4 4.0 0.0\n2e4 four 0.0\n")
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "calib_post.py"), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "edge_mhz" not in result.stdout
+
+
+# ---------------------------------------------------------------- operating point check
+FALLBACK_LOG = ("Warning: singular matrix:  check node xb.nrb3\n"
+                "Note: Source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+
+
+def test_operating_point_clean_log_passes():
+    check_operating_points(CLEAN_LOG)
+
+
+def test_operating_point_fallback_fails():
+    with pytest.raises(MeasureError):
+        check_operating_points(FALLBACK_LOG)
+    with pytest.raises(MeasureError):
+        check_operating_points(CLEAN_LOG + FALLBACK_LOG.upper())
+
+
+def test_operating_point_empty_log_fails():
+    with pytest.raises(MeasureError):
+        check_operating_points("   \n")
+
+
+def op_check(folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "op_check.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_op_check_script(tmp_path):
+    missing = op_check(tmp_path)
+    assert missing.returncode != 0
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    assert op_check(tmp_path).returncode != 0
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    clean = op_check(tmp_path)
+    assert clean.returncode == 0
+    assert clean.stdout.strip() == "op_fallbacks = 0"
+
+
+def test_post_reads_the_complex_response(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import calib_post
+
+    gain_db = chebyshev_db(1.0e6)
+    h = 10 ** (gain_db / 20) * np.exp(-1j * np.linspace(0, 6, FREQ.size))
+    lines = ["frequency hdiff hdiff"] + [f"{f:.8e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(FREQ, h)]
+    (tmp_path / "calib_ac.txt").write_text("\n".join(lines) + "\n")
+    freq, read_db = calib_post.response(str(tmp_path))
+    assert ripple_edge(freq, read_db) == pytest.approx(1.0e6, rel=2e-3)
+    (tmp_path / "calib_ac.txt").write_text("\n".join(["frequency hre him"] + lines[1:]) + "\n")
+    with pytest.raises(MeasureError):
+        calib_post.response(str(tmp_path))
