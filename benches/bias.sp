@@ -12,22 +12,12 @@ vddt vddt 0 pwl(0 0 {t_ramp} {vdd})
 * ---------------------------------------------------------------- bias cell
 xbias vdda 0 vbn vcm ibt rct_bias
 
-* ---------------------------------------------------------------- op-amp mirrors
-* Kit devices with the VBN mirror widths of the two rct_opamp cells: the tail
-* (24u/1u), the two output sinks (192u/2u) and the CMFB tail (8u/1u), with
-* the CMFB device that senses VCM. Their drains are held at half the supply,
-* the level of the op-amp outputs.
+* ---------------------------------------------------------------- op-amp loads
+* Each rct_opamp takes VBN on the gate of one 4u/1u device that feeds its
+* own bias, with its drain near half the supply.
 ehalf half 0 vdda 0 0.5
-xatail half vbn 0    0 sg13_lv_nmos w=24u  l=1u   ng=1 m=1 as=8.16p  ad=8.16p  ps=48.68u  pd=48.68u
-xasnkp half vbn 0    0 sg13_lv_nmos w=192u l=2u   ng=1 m=1 as=65.28p ad=65.28p ps=384.68u pd=384.68u
-xasnkn half vbn 0    0 sg13_lv_nmos w=192u l=2u   ng=1 m=1 as=65.28p ad=65.28p ps=384.68u pd=384.68u
-xacmt  acmt vbn 0    0 sg13_lv_nmos w=8u   l=1u   ng=1 m=1 as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-xacms  half vcm acmt 0 sg13_lv_nmos w=4u   l=0.5u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
-xbtail half vbn 0    0 sg13_lv_nmos w=24u  l=1u   ng=1 m=1 as=8.16p  ad=8.16p  ps=48.68u  pd=48.68u
-xbsnkp half vbn 0    0 sg13_lv_nmos w=192u l=2u   ng=1 m=1 as=65.28p ad=65.28p ps=384.68u pd=384.68u
-xbsnkn half vbn 0    0 sg13_lv_nmos w=192u l=2u   ng=1 m=1 as=65.28p ad=65.28p ps=384.68u pd=384.68u
-xbcmt  bcmt vbn 0    0 sg13_lv_nmos w=8u   l=1u   ng=1 m=1 as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-xbcms  half vcm bcmt 0 sg13_lv_nmos w=4u   l=0.5u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
+xaload half vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbload half vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- master load on IBT
 * The PMOS diode of rct_iref behind its power-down switch, held on.
@@ -60,12 +50,17 @@ let vcm_error = abs(2 * v(vcm) - v(vdda)) / (v(vdda) + 1e-6)
 let vcm_last = vecmax(time * (vcm_error gt 0.01))
 
 * ---------------------------------------------------------------- figures
-* Settling is counted from the supply crossing and is negative where the
-* signal was already within 1 % before it. A current that is still moving
+* Settling is counted from the start of the supply ramp, which is earlier
+* than the 1.08 V crossing at every corner, so the figure can only read
+* high against the row. The crossing itself is printed. A current that is still moving
 * in the averaging window, or a bias that never started, prints no time.
 * A run that stopped short prints nothing, because avg then returns 0.
 let t_end = vecmax(time)
 let complete = (t_end gt 39.99u) and (t_valid gt 0)
+if complete
+  let valid_us = t_valid * 1e6
+  echo "supply_valid_us = $&valid_us"
+end
 if complete and (ivbn_final gt 0)
   let ivbn_ua = ivbn_final * 1e6
   echo "ivbn_ua = $&ivbn_ua"
@@ -75,11 +70,11 @@ if complete and (ibt_final gt 0)
   echo "ibt_ua = $&ibt_ua"
 end
 if complete and (ivbn_final gt 1e-6) and (ivbn_last lt 35u)
-  let settle = (ivbn_last - t_valid) * 1e6
+  let settle = ivbn_last * 1e6
   echo "settle_us = $&settle"
 end
 if complete and (vcm_last lt 35u)
-  let vcm_settle = (vcm_last - t_valid) * 1e6
+  let vcm_settle = vcm_last * 1e6
   echo "vcm_settle_us = $&vcm_settle"
 end
 .endc

@@ -15,8 +15,9 @@ rctune calib: power-up, calibration through the logic, then .ac and .noise
 .param t_rel   = {t_valid + 10u}
 
 * ---------------------------------------------------------------- supplies
-vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
-vddt vddt 0 pwl(0 0 {t_ramp} {vdd})
+* The DC value is the one that .ac and .noise see; the transient ramps.
+vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+vddt vddt 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 vss  vss  0 0
 
 * ---------------------------------------------------------------- clock, reset, recal
@@ -136,7 +137,22 @@ xr2 m b 0 rppd w=0.5u l=95u b=0 m=1
 xc a b cap_cmim w=25.6u l=25.6u m=1
 .ends
 
-.option klu
+* ---------------------------------------------------------------- solver
+* The slave's .ac point is found afresh after the transient. Without the
+* mid-rail guesses, the shunt and the longer Newton limit, ngspice reaches it
+* only by its transient fallback, with singular matrices inside rppd units.
+.option klu itl1=500 rshunt=1e12
+.nodeset v(xana.vbn)=0.35 v(vcm)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+.nodeset v(xana.xfilter.xap)={vdd/2} v(xana.xfilter.xan)={vdd/2}
+.nodeset v(xana.xfilter.vgap)={vdd/2} v(xana.xfilter.vgan)={vdd/2}
+.nodeset v(xana.xfilter.oap)={vdd/2} v(xana.xfilter.oan)={vdd/2}
+.nodeset v(xana.xfilter.xbp)={vdd/2} v(xana.xfilter.xbn)={vdd/2}
+.nodeset v(xana.xfilter.vgbp)={vdd/2} v(xana.xfilter.vgbn)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xana.xfilter.xoa.s1p)={vdd/2} v(xana.xfilter.xoa.s1n)={vdd/2}
+.nodeset v(xana.xfilter.xoa.vsense)={vdd/2} v(xana.xfilter.xoa.ntail)=0.2
+.nodeset v(xana.xfilter.xob.s1p)={vdd/2} v(xana.xfilter.xob.s1n)={vdd/2}
+.nodeset v(xana.xfilter.xob.vsense)={vdd/2} v(xana.xfilter.xob.ntail)=0.2
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
-* filter_ac.sp : slave filter response, noise and power-up
-* ----------------------------------------------------------------------
-* filter_ac.sp : slave filter response, noise and power-up
-* ----------------------------------------------------------------------
+rctune filter_ac: slave filter response and noise at one code
+* ----------------------------------------------------------------------------
+* filter_ac.sp  slave response and noise at a fixed code
+* ----------------------------------------------------------------------------
 
 .param code = 32
 .param bit0 = {code - 2*floor(code/2)}
@@ -11,7 +11,7 @@
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit5 = {floor(code/32) - 2*floor(code/64)}
 
-.include ../../spice/rct_filter.spice
+.include $ROOT/spice/rct_filter.spice
 
 * ======================================================================
 * Supplies and bias
@@ -43,7 +43,7 @@ XD0 d0 l0 vdda 0 sg13g2_buf_1
 * Source, filter and load
 * ======================================================================
 
-VCMS srcn 0 dc {vdd/2}
+ECM srcn 0 vcm 0 1
 VD srcp srcn dc 0 ac 1 sin(0 10m 100k)
 XRSP srcp inp 0 rppd w=1e-6 l=4e-6 m=11 b=0
 XRSN srcn inn 0 rppd w=1e-6 l=4e-6 m=11 b=0
@@ -66,7 +66,11 @@ echo "vcm_v = $&vcmv"
 let filter_mw = ifilter_ua*vddv*1e-3
 echo "filter_mw = $&filter_mw"
 
-ac dec 200 1k 10meg
+set wr_singlescale
+set wr_vecnames
+ac dec 200 1k 20meg
+let hdiff = v(outp) - v(outn)
+wrdata filter_ac.txt hdiff
 let gdb = db(v(outp,outn))
 meas ac dc_gain_db find gdb at=1k
 let fr = real(frequency)

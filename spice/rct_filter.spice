@@ -10,27 +10,36 @@ xr A B VSS rppd w=1e-6 l=19e-6 b=0 m=1
 .ends rct_runit
 
 * ---------------------------------------------------------------- biquad A network
-* R1 1 unit, R2 4 units, R3 1 unit, gain R2/R1 = 4
+* R1 1 unit, R2 4 units, R3 2.5 units, gain R2/R1 = 4. The sizes are
+* pre-distorted for the op-amp, whose GBW tracks the tuned RC.
 * C1 is split into two banks of opposite orientation, so that both X nodes
 * see the same switch junctions.
 .subckt rct_net_a INP INN XP XN OUTP OUTN VGP VGN VSS D5 D4 D3 D2 D1 D0
-xr1p  INP XP  VSS rct_runit
-xr1n  INN XN  VSS rct_runit
-xr2p1 XP  R2P1 VSS rct_runit
+xr1p  INP  XP   VSS rct_runit
+xr1n  INN  XN   VSS rct_runit
+
+xr2p1 XP   R2P1 VSS rct_runit
 xr2p2 R2P1 R2P2 VSS rct_runit
 xr2p3 R2P2 R2P3 VSS rct_runit
 xr2p4 R2P3 OUTN VSS rct_runit
-xr2n1 XN  R2N1 VSS rct_runit
+xr2n1 XN   R2N1 VSS rct_runit
 xr2n2 R2N1 R2N2 VSS rct_runit
 xr2n3 R2N2 R2N3 VSS rct_runit
 xr2n4 R2N3 OUTP VSS rct_runit
-xr3p  XP  VGP VSS rct_runit
-xr3n  XN  VGN VSS rct_runit
 
-xc1p XP XN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=28
-xc1n XN XP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=28
-xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=11
-xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=11
+xr3p1 XP   R3P1 VSS rct_runit
+xr3p2 R3P1 R3P2 VSS rct_runit
+xr3p3 R3P2 VGP  VSS rct_runit
+xr3p4 R3P2 VGP  VSS rct_runit
+xr3n1 XN   R3N1 VSS rct_runit
+xr3n2 R3N1 R3N2 VSS rct_runit
+xr3n3 R3N2 VGN  VSS rct_runit
+xr3n4 R3N2 VGN  VSS rct_runit
+
+xc1p XP   XN  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=19
+xc1n XN   XP  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=19
+xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=6
+xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=6
 
 * wire estimates
 cwxp XP  VSS 30f
@@ -40,29 +49,43 @@ cwgn VGN VSS 10f
 .ends rct_net_a
 
 * ---------------------------------------------------------------- biquad B network
-* R1 2 units, R2 2 units, R3 2.5 units (two in series and a parallel pair)
+* R1 and R2 1.33 units each (one unit and a parallel triple), R3 6 units
 .subckt rct_net_b INP INN XP XN OUTP OUTN VGP VGN VSS D5 D4 D3 D2 D1 D0
-xr1p1 INP R1P VSS rct_runit
-xr1p2 R1P XP  VSS rct_runit
-xr1n1 INN R1N VSS rct_runit
-xr1n2 R1N XN  VSS rct_runit
-xr2p1 XP  R2P VSS rct_runit
-xr2p2 R2P OUTN VSS rct_runit
-xr2n1 XN  R2N VSS rct_runit
-xr2n2 R2N OUTP VSS rct_runit
-xr3p1 XP  R3P1 VSS rct_runit
-xr3p2 R3P1 R3P2 VSS rct_runit
-xr3p3 R3P2 VGP VSS rct_runit
-xr3p4 R3P2 VGP VSS rct_runit
-xr3n1 XN  R3N1 VSS rct_runit
-xr3n2 R3N1 R3N2 VSS rct_runit
-xr3n3 R3N2 VGN VSS rct_runit
-xr3n4 R3N2 VGN VSS rct_runit
+xr1p1 INP  R1P  VSS rct_runit
+xr1p2 R1P  XP   VSS rct_runit
+xr1p3 R1P  XP   VSS rct_runit
+xr1p4 R1P  XP   VSS rct_runit
+xr1n1 INN  R1N  VSS rct_runit
+xr1n2 R1N  XN   VSS rct_runit
+xr1n3 R1N  XN   VSS rct_runit
+xr1n4 R1N  XN   VSS rct_runit
 
-xc1p XP XN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=41
-xc1n XN XP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=41
-xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=2
-xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=2
+xr2p1 XP   R2P  VSS rct_runit
+xr2p2 R2P  OUTN VSS rct_runit
+xr2p3 R2P  OUTN VSS rct_runit
+xr2p4 R2P  OUTN VSS rct_runit
+xr2n1 XN   R2N  VSS rct_runit
+xr2n2 R2N  OUTP VSS rct_runit
+xr2n3 R2N  OUTP VSS rct_runit
+xr2n4 R2N  OUTP VSS rct_runit
+
+xr3p1 XP   R3P1 VSS rct_runit
+xr3p2 R3P1 R3P2 VSS rct_runit
+xr3p3 R3P2 R3P3 VSS rct_runit
+xr3p4 R3P3 R3P4 VSS rct_runit
+xr3p5 R3P4 R3P5 VSS rct_runit
+xr3p6 R3P5 VGP  VSS rct_runit
+xr3n1 XN   R3N1 VSS rct_runit
+xr3n2 R3N1 R3N2 VSS rct_runit
+xr3n3 R3N2 R3N3 VSS rct_runit
+xr3n4 R3N3 R3N4 VSS rct_runit
+xr3n5 R3N4 R3N5 VSS rct_runit
+xr3n6 R3N5 VGN  VSS rct_runit
+
+xc1p XP   XN  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=45
+xc1n XN   XP  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=45
+xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=1
+xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=1
 
 * wire estimates
 cwxp XP  VSS 30f
