@@ -233,6 +233,21 @@ alter @vs_c1[dc] = lv_c1
 alter @vs_c0[dc] = lv_c0
 alter @vs_done[dc] = vsup
 alter @vs_pd[dc] = vsup
+
+* The master is powered down and carries no signal to the slave, so VDDT is
+* switched off for .ac and .noise. With it on, the DC point of its gates,
+* latches and off switches fails Newton, gmin and source stepping, and the
+* transient fallback starts from the ramp's first point. Both supplies get
+* flat waveforms, so that no analysis can see the ramp.
+let flat_on = vector(4)
+let flat_on[1] = vsup
+let flat_on[2] = 1
+let flat_on[3] = vsup
+let flat_off = vector(4)
+let flat_off[2] = 1
+alter @vdda[pwl] = flat_on
+alter @vddt[pwl] = flat_off
+alter @vddt[dc] = 0
 alter @rb_c5[resistance] = 1e12
 alter @rs_c5[resistance] = 1
 alter @rb_c4[resistance] = 1e12

@@ -6,6 +6,9 @@
 rctune design notes
 ====================
 
+Each note gives what was seen, the cause and the fix. Runs are schematic runs
+by hand or through ``signoff sim`` unless stated.
+
 1. Logic and cosim
 ==================
 
@@ -19,8 +22,8 @@ rctune design notes
   form. The testbench uses positive delays and the clamp is a conditional
   assign.
 
-2. Top level and benches
-========================
+2. Top level and calib bench
+============================
 
 - xschem returns a non-zero status after netlisting warnings although the
   netlist is complete. The make rule checks the fresh netlist for its
@@ -29,6 +32,127 @@ rctune design notes
   ``r`` elements, ngspice stopped with an unknown parameter.
 - ``alter`` does not take ``$&`` variables. Vectors are used in the
   ``@device[param] = vector`` form.
-- The first whole-circuit calib run at tt did not finish within 20 minutes of
-  transient. The transient time step must be relaxed or the filter reduced
-  during calibration before the calib rows can be measured in CI.
+- The first calib run took 22 minutes at tt. About 800 accepted time steps
+  fell in the 7 ns after each CLK edge, where the edge rippled through sixteen
+  ``sg13g2_dlygate4sd3`` cells. CLKD now comes from two equal stages of an
+  inverter driving 28 kohm and 190 fF. The whole calib at tt then took 6.0 to
+  6.8 CPU minutes by hand, with the first-cut reference cell still in it.
+- A first delay of one inverter-RC pair per stage (41.6 kohm) gave a window
+  error of 0.11 to 0.22 ns over the corners, because the second RC was driven
+  by an inverter whose input was the first RC's slow ramp. Three inverters
+  between the stages hand the second RC a sharp edge, as the first gets, and
+  the isolated delay then gave 0.06 to 0.09 ns (7.5 ns at fast_hot to 13.3 ns
+  at slow_cold).
+- With a largest step of 50 ns the first-cut calib stopped with "Timestep too
+  small; time = 1.77506e-05, timestep = 6.25e-20: cause unrecorded" (KLU),
+  which was reproduced here. It still stopped with the filter replaced by two
+  resistors, so the filter is not involved. The sixteen-cell chain alone, with
+  the clock through its adc_bridge, ran 30 us at 50 ns without a failure, and
+  the master with the RC delay ran past the same edge at 50 ns. The failure
+  therefore needs the chain and the master switching together at that CLK
+  fall; ngspice names no node for it, and the mechanism inside its time-step
+  control was not isolated. The chain is gone, and the deck runs with a
+  largest step of 20 ns.
+- ``let b5 = c5 > vhalf`` wrote an empty file named ``vhalf``, because ``>``
+  redirects output in ngspice's control language, and b5 was never made. The
+  deck compares with ``gt``.
+- ``option interp`` with ``linearize`` gave clock samples of -116 V and 274 V
+  near the edges, and RST_N appeared to rise at 2.9 us. The deck writes the
+  simulator's own points and the post script interpolates.
+- ``linearize`` and every analysis make a new current plot, so vectors made
+  before them were gone. The figures are printed while the transient plot is
+  current.
+- ``noise`` wrote "no data saved for Noise analysis; analysis not run",
+  because the transient's ``save`` list stays in force. The deck saves all
+  before the noise analysis.
+- ``wrdata`` writes a complex vector as two columns of one name, which a read
+  into a dictionary collapsed. The post script reads the response by column.
+- The .ac and .noise of the first new calib run read a DC gain of -11 dB and
+  an edge of 0.045 MHz. The powered-down master's DC point (gates, hold
+  latch, switches that are off on both sides of a node) fails Newton, gmin and
+  source stepping, with singular-matrix warnings at VINT, VCOMP and SW2, and
+  ngspice's transient fallback then starts from the supply ramp's first point,
+  0 V. The master's supply is switched off after the transient, and both
+  supplies get flat waveforms, so every operating point converges by itself.
+  The post script fails a run whose log shows the fallback.
+
+3. Slave filter
+===============
+
+- Every filter resistor is now a series-parallel set of one rppd unit of
+  4951 ohm (w 1 um, l 19 um). The slave's operating point still failed
+  Newton, gmin and source stepping at tt, with singular matrices inside the
+  units. Mid-rail guesses on the main nodes, ``itl1=500`` and a 1 Tohm shunt
+  on every node (``rshunt``) make it converge in the calib and loop benches.
+- With the sizes of an ideal op-amp, the response at code 31 had its edge at
+  0.942 MHz and 1.03 dB of ripple (tt). Fitting two second-order sections and
+  a delay to the simulated response gave the op-amps' effect on each biquad
+  (f0 of A 0.963 times, Q 1.035 times; f0 of B 0.930 to 0.939 times, Q 1.02 to
+  1.03 times). The sizes chosen against those factors gave an edge of
+  1.003 MHz and 0.54 dB of ripple at code 31.
+
+4. Op-amp
+=========
+
+- The first loop bench stopped with "no such vector nphase", since ``let``
+  vectors belong to the plot that was current. Loop variables are ``set``
+  variables. ``<`` and ``>`` inside ``let`` and ``if`` are read as
+  redirections, so the bench uses ``gt`` and ``lt``.
+- A break at the op-amp output never sees the CMFB loop, which closes inside
+  the op-amp (that loop gain peaked at 0.09 to 0.25). The common-mode figure
+  combines the CMFB return ratio at the sense pair's gate with the output
+  break.
+- At slow_hot the op-amps' output common mode moved the shared VBN node by up
+  to 10 %. Each op-amp now regenerates its own bias from one VBN gate.
+- Loads of a length other than the CMFB diode's gave 54 mV of common-mode
+  offset. Their lengths are equal.
+- The CMFB pair and tail left saturation at tt and slow_cold. The pair is wide
+  and runs in weak inversion.
+- A nulling resistor of 1.6 kohm put the zero below crossover (pm_a 50 deg at
+  word 63). It is 685 ohm.
+- Without the common-mode start-up, the filter stayed latched at slow_cold
+  after the supply ramp, with biquad B's outputs at 0 V and a tone gain of
+  0.026. The start-up pulls the first-stage outputs down while the sensed
+  output common mode is far below VCM, and its node sits under 59 uV in
+  normal operation at every corner.
+
+5. Bias
+=======
+
+- gm R moved by about 10 % over corners (1.03 to 1.14), because MN2's drain
+  followed VDDA and the 1 um devices' DIBL changed the ratio. Cascodes hold
+  MN2's drain near VBN.
+- One 16 um device for MN2 gave 50 % more current than four 4 um units, since
+  the kit's threshold depends on width. MN2 and the IBT sink are separate unit
+  devices.
+- The start-up pull-up drew 0.3 to 0.7 uA all the time. Its gate is on VBN
+  and it is 20 um long.
+- The bias settles before VDDA reaches 1.08 V at the slow corners, so a time
+  counted from that crossing came out negative. The bench counts from the
+  start of the ramp, which can only read high against the row.
+
+6. Master reference
+===================
+
+- After PD fell, the old booster pulled the mirror gate down until VR1 passed
+  about 0.2 V, but VR1 lags the gate, and the mirror's channel charge pulled
+  the cascode source nodes to -2.4 to -3.7 V. The booster drove the gate to
+  0.35 V against a final 0.71 V, and the OTA needed about 3 us to slew the
+  30 pF gate back. A probe PMOS on the gate now stops the booster short of
+  its target at every corner.
+- The old OTA's output swing ended near VREF + VSG, so at fast_hot the loop
+  gain was 15 dB and VCOMP sat at 0.84 V against 0.66 V. The OTA is now a
+  symmetrical one with a push-pull output.
+- The first symmetrical OTA had 39 deg of phase margin at fast_hot, because
+  of the mirror units' low f_T and a right-half-plane zero. The pair runs at
+  W/L 1 in strong inversion and the tail at four times IBT.
+- The iref bench's operating point failed at slow_cold with tie cells and a
+  floating VINT. The bench drives its controls from buffers with tied inputs
+  and holds CLKD high, so RSTI holds VINT at zero.
+- The cascode source nodes still swing to about -2.3 V for about 100 ns at
+  enable and delay I2 by 0.1 to 0.15 us. The cause is in the tunecore's
+  mirror and has not been changed.
+- With bank B's selects held off, VINT's capacitance differs by 0.45 to
+  1.01 fF between SW1 low and high (MP3's two steering cascodes, VINT at VDD/2
+  and VDD/6, four corners), against 2.4 fF allowed. This was an AC deck in the
+  designer's scratch folder and is not in CI.

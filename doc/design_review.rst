@@ -1,13 +1,13 @@
 .. ---------------------------------------------------------------------------
-.. design_review.rst  plan review findings and their coverage
+.. design_review.rst  review findings and their coverage
 .. ---------------------------------------------------------------------------
 
 =====================
 rctune design review
 =====================
 
-1. Findings
-===========
+1. Review of the plan
+=====================
 
 The plan was reviewed before design work by reading and hand or Python
 arithmetic. Each finding is listed below with its fix and the run that covers
@@ -19,8 +19,8 @@ Ref  Failing case                                   Severity Fix                
 R1   Unity-gain biquads give 354 to 407 uVrms        high     Biquad A first with a DC gain of 4, lower impedances          calib .noise at every corner (row noise)
 R2   Final-word quantization reaches 2 LSB           high     Quarter-LSB centring in the slave banks                       rtl bench rounding cases, measure tests of the word
 R3   Bank B's net not cancelled, bank A's not copied high     Bank B's net on VINT in every phase, slave copies the unit    extracted-core calibration and 20 fF shift runs (pending)
-R4   S1's resistance gives an uncancelled error      high     Ron C under 1 ns, always-on copy of S1 in bank A's path        master design deck, tunecore bench in CI (pending)
-R5   Controls change after the charge has started    medium   CLKD delayed by sixteen kit delay cells                       calib at every corner, settling transient (pending)
+R4   S1's resistance gives an uncancelled error      high     Ron C under 1 ns, always-on copy of S1 in bank A's path        tunecore bench at slow_cold (pending)
+R5   Controls change after the charge has started    medium   CLKD delayed by two inverter-RC stages (7.5 to 13 ns)         calib at every corner, settling transient (pending)
 R6   Reference cannot settle in one cycle            high     PD_T released on RST_N, three settling cycles on RECAL        iref bench (row iref_startup), recal run (pending)
 R7   Slave corner error far above its budget         high     Constant-gm bias on rppd, CODE-driven Miller banks             loop bench, bias bench, calib edge at every corner
 R8   Headroom at mid-rail                            medium   Switches sized on the NMOS alone at slow_cold                 crossing runs (pending)
@@ -28,16 +28,39 @@ R9   Mirror mismatch above its budget                medium   Units of 200 um2 o
 R10  Lowest RC is at fast and cold                   note     Fast and cold is a crossing run                               crossing runs (pending)
 ==== ============================================== ======== ============================================================ =====================================================
 
-2. Second review cases
-======================
+2. Second review of the plan
+============================
 
-The following cases were found later by reading the plan.
+These cases were found later by reading the plan. The status column gives the
+outcome of the shortest run that shows each case.
 
 ==== ============================================== ======== ============================================================ =====================================================
 Case Failing case                                   Severity Fix                                                          Test or run
 ==== ============================================== ======== ============================================================ =====================================================
-S1   Filter can latch off at power-up                high     Transient tone and common-mode rows after the supply ramp    calib rows startup_tone and startup_cm
-S2   MP3's drain capacitance on VINT in two phases   high     MP3 steered by two equal cascodes that stay on their nets     master design deck, model term (pending)
+S1   Filter latches off at power-up                  high     VCM carries no DC load (the driving stage senses it), and     calib rows startup_tone and startup_cm after the ramp
+                                                              each op-amp has a common-mode start-up. Without it the
+                                                              filter stayed latched at slow_cold (tone gain 0.026)
+S2   MP3's drain capacitance on VINT in two phases   high     MP3 steered by two equal cascodes that stay on their nets     iref designer's steering deck (see design notes)
 S3   Copied straps do not copy their capacitance     high     Scale the slave to the extracted capacitance per code         extracted-core calibration (pending, layout not built)
 S4   Calibration before the bias has settled         high     RST_N held low 10 us after VDDA reaches 1.08 V                calib releases RST_N at exactly that minimum
+==== ============================================== ======== ============================================================ =====================================================
+
+3. Review of the first landed circuit
+=====================================
+
+The first landed tree was run at tt, and each case below gives what was seen,
+the fix and the run that covers it.
+
+==== ============================================== ======== ============================================================ =====================================================
+Case Failing case                                   Severity Fix                                                          Test or run
+==== ============================================== ======== ============================================================ =====================================================
+L1   Calibration transient took 22 minutes           high     Two inverter-RC stages in place of sixteen delay cells, KLU    calib at every corner, run times in the README
+L2   Transient stopped at 17.7506 us with 50 ns      high     The sixteen-cell chain removed (see design notes)              calib with its stated largest step at every corner
+L3   loop and iref benches errored, files missing    high     set variables, $ROOT, circuit vectors, files committed        every transistor row gives a value at every corner
+L4   Slave not centred, edge 0.765 MHz at code 32    high     Master R2 of 33 units, biquads sized from fitted f0 and Q      edge_typical, plot of the calibrated response
+L5   Reference overshoots after power-down           medium   Start-up path of the reference mended                         row iref_startup at every corner
+L6   One RC delay skews the integration window       high     Two equal stages, three inverters between them                 own row window_error (0.25 ns) at every corner
+L7   Core DNL read the wrong quantity                high     Row core_dnl takes the time VINT needs to reach VCOMP          core_dnl on the extracted core (pending)
+L8   Resistors of no whole unit                      medium   Every tracking resistor a series-parallel set of one unit     calib edge at every corner
+L9   Filter had no operating point of its own        high     Fewer, longer resistors, mid-rail guesses and a 1 Tohm shunt   op_check on calib, loop, iref and bias logs
 ==== ============================================== ======== ============================================================ =====================================================
