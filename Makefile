@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists calib check pytest signoff pending clean
+.PHONY: all netlists calib check pytest signoff pending clean plots
 
 all: netlists cosim
 
@@ -46,3 +46,11 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- datasheet plot
+# Drawn from the run that `make calib` leaves.
+CALIB_TT := build/signoff/rctune.sim.calib/spec/calib/tt
+
+plots:
+	test -f $(CALIB_TT)/calib_ac.txt || { echo "no calib run at tt in $(CALIB_TT)"; exit 1; }
+	$(PYTHON) doc/plot_response.py $(CALIB_TT) doc/response_tt.png

@@ -75,6 +75,15 @@ xcore vddr 0 vg vcas vr1c vcc vint rsti sw1 sw1n
 xcomp vddr 0 vint vcomp clkc sw2 sw2n pd out rsti  rct_comp
 xcmp  cmpr  out  vddr 0 sg13g2_buf_2
 
+
+* ---------------------------------------------------------------- DC start
+* At slow_cold Newton, gmin and source stepping fail from zero, with singular
+* matrices inside the R1 units, so the reference nodes start near their
+* values and every node carries a 1 Tohm shunt.
+.option itl1=500 rshunt=1e12
+.nodeset v(xmaster.vg)={vdd-0.5} v(xmaster.vr1)={vdd/3} v(xmaster.vcomp)={vdd/2}
+.nodeset v(vg)={vdd-0.5} v(vr1c)={vdd/3} v(vr1m)={vdd/3} v(vcomp)={vdd/2}
+.nodeset v(vbn)=0.35 v(vbnr)=0.35
 .control
 set num_threads=1
 save v(vdl) v(pd) v(vr1c) v(vr1m) vbrk#branch vsens#branch vi2#branch vddt#branch
