@@ -30,7 +30,7 @@ include rtl/rtl.mk
 
 # ---------------------------------------------------------------- main job
 calib: all
-	signoff sim signoff/rctune.toml calib --corner tt
+	signoff sim signoff/rctune.toml calib --corner tt --samples 0
 
 # ---------------------------------------------------------------- tests
 check: all pytest signoff

@@ -294,6 +294,5 @@ noise v(outp,outn) vinp dec 50 10k 1meg
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
-rusage totaltime
 .endc
 .end

@@ -7,7 +7,9 @@ rctune design notes
 ====================
 
 Each note gives what was seen, the cause and the fix. Runs are schematic runs
-by hand or through ``signoff sim`` unless stated.
+by hand or through ``signoff sim`` unless stated. The redrawn bias, op-amp and
+reference schematics were placed by throw-away drawing scripts and are kept
+and edited as schematics; no generator is kept for them.
 
 1. Logic and cosim
 ==================
@@ -133,6 +135,18 @@ by hand or through ``signoff sim`` unless stated.
 
 6. Master reference
 ===================
+
+- With R2 of 33 units and R1 of 22, the whole calib at tt gave the words 12,
+  12, 18 and 18 and code 24, where 31 was expected from the unit values
+  ((47 + m) x 9.775 fF x 163 kohm = 125 ns). The charge that the master
+  integrates per unit is about 9 % below the ideal. R2 and R1 are now 30 and
+  20 units, and the master picks code 31 (19, 19, 25, 25) with the slave's
+  edge at 1.003 MHz. The cause of the 9 % (switch junctions per unit, mirror
+  ratio, comparator timing) has not been separated yet.
+- The iref bench's operating point failed at slow_cold in the whole run
+  (singular matrices inside the R1 units, then the transient fallback stopped
+  on a time step). Mid-rail guesses on the reference nodes, ``itl1=500`` and
+  the 1 Tohm shunt make it converge at every corner.
 
 - After PD fell, the old booster pulled the mirror gate down until VR1 passed
   about 0.2 V, but VR1 lags the gate, and the mirror's channel charge pulled

@@ -16,28 +16,72 @@ slave banks and powers the master down.
       v                         │
    rct_master  <── M, SW1, SW2, PD_T ── rct_ctrl (SystemVerilog) ──> DONE, CODE
    (iref, tunecore, comp) ── CMP ──────────^
-        ^ CLKD = CLK + 16 delay cells
+        ^ CLKD = CLK through two equal inverter-RC stages
 ```
 
-## 1. Status
+## 1. Results
 
-The whole circuit is a first cut. Leaf cells are xschem schematics, the upper
-levels are hand-written SPICE, and the logic runs through d_cosim with
-Verilator. No figure of the specification is claimed as met yet. The rows that
-are unmet or not yet built stand in signoff/pending with their reasons, and
-`signoff run` prints them at every run.
+Leaf cells are xschem schematics, the upper levels are hand-written SPICE, and
+the logic runs through d_cosim with Verilator. Every figure below comes from
+the schematic netlists with estimated wire loads, in the run
+`signoff run signoff/rctune.toml` at the four corners of the specification
+(tt, slow_cold, slow_hot, fast_hot) and five fixed-seed mismatch samples at tt.
+No layout has been extracted yet. The table gives the value at tt and the
+worst value over the corners with the corner where it occurs.
 
-The logic's figures below come from the RTL benches, run by `make rtl_bench`.
+| Row | Bench | Limit | tt | Worst | Where |
+|---|---|---|---|---|---|
+| ripple-band edge | calib | 0.95 to 1.05 MHz | 1.003 | 0.975 | slow_cold |
+| edge, mismatch samples | calib | 0.95 to 1.05 MHz | | 1.031 | tt sample 1 |
+| attenuation at 4 MHz | calib | 40 dB min | 55.8 | 55.1 | fast_hot |
+| input-referred noise, 10 kHz to 1 MHz | calib | 150 uVrms max | 78.1 | 91.0 | slow_hot |
+| DONE after reset release | calib | 30 us max | 27.95 | 27.95 | tt |
+| filter power, master powered down | calib | 3.2 mW max | 2.53 | | tt only |
+| CLKD window error (own row) | calib | 0.25 ns max | 0.01 | 0.04 | fast_hot |
+| transient tone gain after the ramp (own row) | calib | 11 to 13.5 dB | 12.06 | 12.03 | slow_hot |
+| output common mode against VCM (own row) | calib | 50 mV max | 14.4 | 17.6 | slow_cold |
+| op-amp A unity-gain frequency | loop | 40 MHz min | 84.8 | 63.7 | slow_hot |
+| op-amp B unity-gain frequency | loop | 40 MHz min | 77.4 | 58.8 | slow_hot |
+| op-amp A phase margin in its biquad | loop | 55 deg min | 66.9 | 65.2 | fast_hot |
+| op-amp B phase margin in its biquad | loop | 55 deg min | 84.4 | 84.4 | tt |
+| CMFB A phase margin | loop | 45 deg min | 59.0 | 57.3 | fast_hot |
+| CMFB B phase margin | loop | 45 deg min | 59.0 | 57.0 | fast_hot |
+| reference loop phase margin | iref | 45 deg min | 67.5 | 66.8 | fast_hot |
+| reference start-up to 0.1 LSB | iref | 2.0 us max | 1.00 | 1.59 | slow_hot |
+| bias start-up | bias | 10 us max | 2.0 | 2.0 | tt |
+| master off-current (stretch) | calib | 1 uA max | | 0.41 | fast_hot |
+| edge within 3 % (stretch) | calib | 0.97 to 1.03 MHz | 1.003 | 0.975 | slow_cold |
 
-| Figure | Value | Run |
-|---|---|---|
-| rtl failures | 0 | `make rtl_bench`, self-checking bench |
-| unknown outputs after reset | 0 | `make rtl_bench`, Icarus reset test |
+The iref figures come from `signoff sim signoff/rctune.toml iref` at each
+corner, after the bench's operating point was seeded; the other rows are from
+the whole run. The bias start-up is counted from the start of the supply ramp,
+which is earlier than the 1.08 V crossing. The logic's rows (rtl failures and
+unknown outputs after reset) are 0 in `make rtl_bench`. At tt the master
+decides the words 19, 19, 25 and 25, so the latched code is 31, and the
+calibrated response is plotted against the ideal in doc/response_tt.png
+(`make plots`, from the run that `make calib` leaves).
+
+The model of tuning errors, the logic's OpenROAD flow, the master core's
+layout and the crossing runs are not built yet. They stand in signoff/pending
+with their reasons, so `signoff run` ends SIGNOFF OPEN and prints them.
+
+One calib run (about 52 us of transient, then .ac and .noise, one thread) took
+the following wall-clock times in that run, with nine such runs sharing the
+eight cores.
+
+| Corner | Time |
+|---|---|
+| tt | 297 s |
+| slow_cold | 282 s |
+| slow_hot | 274 s |
+| fast_hot | 286 s |
+| tt mismatch samples | 257 to 291 s |
 
 ## 2. Use
 
-The main job is a calibration at the typical corner, which prints the four
-words, the final word and the calibrated figures (schematic netlists):
+The main job is a calibration at the typical corner on the schematic
+netlists. It prints the four words (m1 to m4), the final word (code), the
+ripple-band edge (edge_mhz) and DONE's time after reset release (done_us):
 
     make calib
 
@@ -58,16 +102,18 @@ everything that failed is on the pending list.
 
 RST_N must stay low for at least 10 us after VDDA reaches 1.08 V, so that the
 bias that feeds the master OTA has settled before calibration starts. The
-calib bench releases it at exactly that minimum.
+calib bench releases it at exactly that minimum. VCM is a reference: the
+driving stage must sense it with a high-impedance input (for example the
+reference of its own CMFB) and draw no DC current from it.
 
 | Pin | Dir | Function |
 |---|---|---|
 | VDDA | supply | filter, bias and code drivers |
 | VDDT | supply | master tuning circuit and its drivers |
 | VSS | ground | |
-| INP, INN | in | differential input at VCM |
-| OUTP, OUTN | out | differential output, DC gain 4 |
-| VCM | out | VDDA/2 from an rppd divider |
+| INP, INN | in | differential input at VCM, 4.95 kohm per side, source impedance 100 ohm or less |
+| OUTP, OUTN | out | differential output, DC gain 4, load up to 1 pF per side and 100 kohm differential |
+| VCM | out | VDDA/2 from an rppd divider, decoupled, reference only |
 | CLK | in | tuning clock, 1 MHz, 50 % duty |
 | RST_N | in | asynchronous reset, active low, release starts calibration |
 | RECAL | in | a rising edge restarts calibration |
