@@ -57,7 +57,7 @@ Case Failing case                                   Severity Fix                
 L1   Calibration transient took 22 minutes           high     Two inverter-RC stages in place of sixteen delay cells, KLU    calib at every corner, run times in the README
 L2   Transient stopped at 17.7506 us with 50 ns      high     The sixteen-cell chain removed (see design notes)              calib with its stated largest step at every corner
 L3   loop and iref benches errored, files missing    high     set variables, $ROOT, circuit vectors, files committed        every transistor row gives a value at every corner
-L4   Slave not centred, edge 0.765 MHz at code 32    high     Master R2 of 33 units, biquads sized from fitted f0 and Q      edge_typical, plot of the calibrated response
+L4   Slave not centred, edge 0.765 MHz at code 32    high     Master R2 of 30 units, biquads sized from fitted f0 and Q      edge_typical, plot of the calibrated response
 L5   Reference overshoots after power-down           medium   Start-up path of the reference mended                         row iref_startup at every corner
 L6   One RC delay skews the integration window       high     Two equal stages, three inverters between them                 own row window_error (0.25 ns) at every corner
 L7   Core DNL read the wrong quantity                high     Row core_dnl takes the time VINT needs to reach VCOMP          core_dnl on the extracted core (pending)
