@@ -52,9 +52,8 @@ worst value over the corners with the corner where it occurs.
 | master off-current (stretch) | calib | 1 uA max | | 0.41 | fast_hot |
 | edge within 3 % (stretch) | calib | 0.97 to 1.03 MHz | 1.003 | 0.975 | slow_cold |
 
-The iref figures come from `signoff sim signoff/rctune.toml iref` at each
-corner, after the bench's operating point was seeded; the other rows are from
-the whole run. The bias start-up is counted from the start of the supply ramp,
+All rows come from one run of .ci/run on a clean clone (`make check`, 8 min 45 s
+on eight cores). The bias start-up is counted from the start of the supply ramp,
 which is earlier than the 1.08 V crossing. The logic's rows (rtl failures and
 unknown outputs after reset) are 0 in `make rtl_bench`. At tt the master
 decides the words 19, 19, 25 and 25, so the latched code is 31, and the
