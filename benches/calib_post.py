@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, attenuation, check_operating_points, final_word, phase_words,  # noqa: E402
+from measure import (MeasureError, attenuation, check_run_log, final_word, phase_words,  # noqa: E402
                      ripple_edge, tone_amplitude)
 
 TONE_HZ = 250e3
@@ -77,8 +77,7 @@ def cycle_samples(table, vhalf):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log")) as handle:
-        check_operating_points(handle.read())
+    check_run_log(folder)
 
     freq, gain_db = response(folder)
     edge = ripple_edge(freq, gain_db)

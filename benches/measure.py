@@ -9,6 +9,8 @@ passband gain.  For an ideal even-order Chebyshev response this is also the
 frequency at which the gain falls back to its DC value.
 """
 
+import os
+
 import numpy as np
 
 RIPPLE_DB = 0.5
@@ -146,3 +148,9 @@ def check_operating_points(log_text):
     fallbacks = log_text.lower().count(TRANSIENT_OP)
     if fallbacks:
         raise MeasureError(f"{fallbacks} operating point(s) reached only by ngspice's transient fallback")
+
+
+def check_run_log(folder):
+    """check_operating_points on the run.log that signoff leaves in a run folder."""
+    with open(os.path.join(folder, "run.log")) as handle:
+        check_operating_points(handle.read())

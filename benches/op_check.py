@@ -6,13 +6,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, check_operating_points  # noqa: E402
+from measure import MeasureError, check_run_log  # noqa: E402
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log")) as handle:
-        check_operating_points(handle.read())
+    check_run_log(folder)
     print("op_fallbacks = 0")
 
 
