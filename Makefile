@@ -10,9 +10,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists calib check pytest signoff pending clean plots
+.PHONY: all netlists layout calib check pytest signoff pending clean plots
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ---------------------------------------------------------------- xschem netlists
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and with
@@ -25,8 +25,23 @@ build/netlist/%.spice: xschem/%.sch
 	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -qi '^\.subckt $*' $@ && grep -qi '^\.ends' $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# ---------------------------------------------------------------- layout
+# KLayout finds the kit's PCells through KLAYOUT_PATH.
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/rct_tunecore.gds
+
+build/layout/%.gds: layout/%.py build/netlist/%.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
 # ---------------------------------------------------------------- logic
 include rtl/rtl.mk
+
+# ---------------------------------------------------------------- review runs outside CI
+-include benches/review.mk
 
 # ---------------------------------------------------------------- main job
 calib: all

@@ -14,6 +14,16 @@ rctune calib: power-up, calibration through the logic, then .ac and .noise
 .param t_valid = {t_ramp*1.08/vdd}
 .param t_rel   = {t_valid + 10u}
 
+* ---------------------------------------------------------------- review settings
+* The defaults make the calibration run. The review configuration sets them
+* per corner: a RECAL pulse at t_recal, a master held powered from the start,
+* or a capacitor added on VINT.
+.param t_stop       = 52u
+.param t_recal      = 1
+.param pd_forced    = 0
+.param c_vint_extra = 0
+.csparam tstop = {t_stop}
+
 * ---------------------------------------------------------------- supplies
 * The DC value is the one that .ac and .noise see; the transient ramps.
 vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
@@ -26,7 +36,7 @@ vclk   clk_s   0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 xrclk   clk_s   clk     rppd_100
 vrst   rst_s   0 pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd})
 xrrst   rst_s   rst_n   rppd_100
-vrecal recal_s 0 0
+vrecal recal_s 0 pwl(0 0 {t_recal} 0 {t_recal+2n} {vdd} {t_recal+1u} {vdd} {t_recal+1.002u} 0)
 xrrecal recal_s recal   rppd_100
 cin_clk   clk   0 10f
 cin_rst   rst_n 0 10f
@@ -60,6 +70,7 @@ ccode2 code2 0 20f
 ccode1 code1 0 20f
 ccode0 code0 0 20f
 cdone  done  0 20f
+cvint_extra xana.xmaster.vint 0 {c_vint_extra}
 
 * ---------------------------------------------------------------- control logic, Verilator through d_cosim
 .model adc_ctl adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
@@ -91,7 +102,7 @@ rb_m1    b_m1    l_m1    1k
 rb_m0    b_m0    l_m0    1k
 rb_sw1   b_sw1   l_sw1   1k
 rb_sw2   b_sw2   l_sw2   1k
-rb_pd    b_pd    l_pd    1k
+rb_pd    b_pd    l_pd    {pd_forced > 0 ? 1e12 : 1k}
 rs_c5    s_c5    l_c5    1e12
 rs_c4    s_c4    l_c4    1e12
 rs_c3    s_c3    l_c3    1e12
@@ -107,7 +118,7 @@ rs_m1    s_m1    l_m1    1e12
 rs_m0    s_m0    l_m0    1e12
 rs_sw1   s_sw1   l_sw1   1e12
 rs_sw2   s_sw2   l_sw2   1e12
-rs_pd    s_pd    l_pd    1e12
+rs_pd    s_pd    l_pd    {pd_forced > 0 ? 1 : 1e12}
 vs_c5    s_c5    0 0
 vs_c4    s_c4    0 0
 vs_c3    s_c3    0 0
@@ -163,8 +174,17 @@ set wr_vecnames
 save v(vdda) v(vddt) v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm)
 + v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xana.clkd) i(vdda) i(vddt)
-tran 2n 52u 0 20n
++ v(xana.clkd) i(vdda) i(vddt) v(xana.xmaster.rsti)
++ v(xana.xmaster.a0) v(xana.xmaster.a1) v(xana.xmaster.a2) v(xana.xmaster.a3)
++ v(xana.xmaster.a4) v(xana.xmaster.a5) v(xana.xmaster.an0)
++ v(xana.xmaster.an1) v(xana.xmaster.an2) v(xana.xmaster.an3)
++ v(xana.xmaster.an4) v(xana.xmaster.an5) v(xana.xmaster.b0)
++ v(xana.xmaster.b1) v(xana.xmaster.b2) v(xana.xmaster.b3) v(xana.xmaster.b4)
++ v(xana.xmaster.b5) v(xana.xmaster.bn0) v(xana.xmaster.bn1)
++ v(xana.xmaster.bn2) v(xana.xmaster.bn3) v(xana.xmaster.bn4)
++ v(xana.xmaster.bn5) v(xana.xmaster.bf) v(xana.xmaster.bfn) v(xana.sw1)
++ v(xana.xmaster.sw1n) v(xana.sw2) v(xana.xmaster.sw2n)
+tran 2n $&tstop 0 20n
 let vsup = v(vdda)[length(v(vdda))-1]
 let vhalf = vsup/2
 
@@ -208,15 +228,65 @@ let b2 = c2 gt vhalf
 let b1 = c1 gt vhalf
 let b0 = c0 gt vhalf
 let code = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
+let t_end = tstop - 0.5u
+meas tran e5 find v(code5) at=t_end
+meas tran e4 find v(code4) at=t_end
+meas tran e3 find v(code3) at=t_end
+meas tran e2 find v(code2) at=t_end
+meas tran e1 find v(code1) at=t_end
+meas tran e0 find v(code0) at=t_end
+let code_end = 32*(e5 gt vhalf) + 16*(e4 gt vhalf) + 8*(e3 gt vhalf) + 4*(e2 gt vhalf) + 2*(e1 gt vhalf) + (e0 gt vhalf)
+meas tran t_done_last when v(done)=vhalf rise=last
+let done_last_us = t_done_last*1e6
 
 echo "done_us = $&done_us"
 echo "code = $&code"
+echo "code_end = $&code_end"
+echo "done_last_us = $&done_last_us"
 echo "clkd_rise_ns = $&clkd_rise_ns"
 echo "clkd_fall_ns = $&clkd_fall_ns"
 echo "window_err_ns = $&window_err_ns"
 echo "filter_mw = $&filter_mw"
 echo "master_off_ua = $&master_off_ua"
 wrdata calib_tran.txt v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
+
+* ---------------------------------------------------------------- control settling
+* A control is moving while it is between 10 and 90 % of the supply. The
+* post script compares each release of VINT's reset with the last move.
+let lo = 0.1*vsup
+let hi = 0.9*vsup
+let moving = 0*v(clk)
+let moving = moving + (v(xana.xmaster.a0) gt lo)*(v(xana.xmaster.a0) lt hi)
+let moving = moving + (v(xana.xmaster.a1) gt lo)*(v(xana.xmaster.a1) lt hi)
+let moving = moving + (v(xana.xmaster.a2) gt lo)*(v(xana.xmaster.a2) lt hi)
+let moving = moving + (v(xana.xmaster.a3) gt lo)*(v(xana.xmaster.a3) lt hi)
+let moving = moving + (v(xana.xmaster.a4) gt lo)*(v(xana.xmaster.a4) lt hi)
+let moving = moving + (v(xana.xmaster.a5) gt lo)*(v(xana.xmaster.a5) lt hi)
+let moving = moving + (v(xana.xmaster.an0) gt lo)*(v(xana.xmaster.an0) lt hi)
+let moving = moving + (v(xana.xmaster.an1) gt lo)*(v(xana.xmaster.an1) lt hi)
+let moving = moving + (v(xana.xmaster.an2) gt lo)*(v(xana.xmaster.an2) lt hi)
+let moving = moving + (v(xana.xmaster.an3) gt lo)*(v(xana.xmaster.an3) lt hi)
+let moving = moving + (v(xana.xmaster.an4) gt lo)*(v(xana.xmaster.an4) lt hi)
+let moving = moving + (v(xana.xmaster.an5) gt lo)*(v(xana.xmaster.an5) lt hi)
+let moving = moving + (v(xana.xmaster.b0) gt lo)*(v(xana.xmaster.b0) lt hi)
+let moving = moving + (v(xana.xmaster.b1) gt lo)*(v(xana.xmaster.b1) lt hi)
+let moving = moving + (v(xana.xmaster.b2) gt lo)*(v(xana.xmaster.b2) lt hi)
+let moving = moving + (v(xana.xmaster.b3) gt lo)*(v(xana.xmaster.b3) lt hi)
+let moving = moving + (v(xana.xmaster.b4) gt lo)*(v(xana.xmaster.b4) lt hi)
+let moving = moving + (v(xana.xmaster.b5) gt lo)*(v(xana.xmaster.b5) lt hi)
+let moving = moving + (v(xana.xmaster.bn0) gt lo)*(v(xana.xmaster.bn0) lt hi)
+let moving = moving + (v(xana.xmaster.bn1) gt lo)*(v(xana.xmaster.bn1) lt hi)
+let moving = moving + (v(xana.xmaster.bn2) gt lo)*(v(xana.xmaster.bn2) lt hi)
+let moving = moving + (v(xana.xmaster.bn3) gt lo)*(v(xana.xmaster.bn3) lt hi)
+let moving = moving + (v(xana.xmaster.bn4) gt lo)*(v(xana.xmaster.bn4) lt hi)
+let moving = moving + (v(xana.xmaster.bn5) gt lo)*(v(xana.xmaster.bn5) lt hi)
+let moving = moving + (v(xana.xmaster.bf) gt lo)*(v(xana.xmaster.bf) lt hi)
+let moving = moving + (v(xana.xmaster.bfn) gt lo)*(v(xana.xmaster.bfn) lt hi)
+let moving = moving + (v(xana.sw1) gt lo)*(v(xana.sw1) lt hi)
+let moving = moving + (v(xana.xmaster.sw1n) gt lo)*(v(xana.xmaster.sw1n) lt hi)
+let moving = moving + (v(xana.sw2) gt lo)*(v(xana.sw2) lt hi)
+let moving = moving + (v(xana.xmaster.sw2n) gt lo)*(v(xana.xmaster.sw2n) lt hi)
+wrdata calib_ctrl.txt moving v(xana.xmaster.rsti) v(l_pd)
 
 * ---------------------------------------------------------------- static word for .ac and .noise
 let lv_c5 = b5*vsup

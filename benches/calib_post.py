@@ -75,6 +75,31 @@ def cycle_samples(table, vhalf):
     return samples
 
 
+def control_settling(folder, vhalf):
+    """Time from the last control move to each release of VINT's reset while
+    the master runs, and the number of charge windows in which a control moves."""
+    table = read_table(os.path.join(folder, "calib_ctrl.txt"))
+    time = list(table.values())[0]
+    moving = column(table, "moving") > 0
+    reset = column(table, "v(xana.xmaster.rsti)") > vhalf
+    running = column(table, "v(l_pd)") < vhalf
+    falls = np.nonzero(reset[:-1] & ~reset[1:] & running[1:])[0] + 1
+    rises = np.nonzero(~reset[:-1] & reset[1:])[0] + 1
+    if len(falls) < 20:
+        raise MeasureError(f"only {len(falls)} releases of the reset while the master runs")
+    margins, moves = [], 0
+    for fall in falls:
+        before = np.nonzero(moving[:fall])[0]
+        if len(before) == 0:
+            raise MeasureError("no control move before a release of the reset")
+        margins.append(time[fall] - time[before[-1]])
+        later = rises[rises > fall]
+        end = later[0] if len(later) else len(time)
+        if np.any(moving[fall:end]):
+            moves += 1
+    return min(margins), moves, len(falls)
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     check_run_log(folder)
@@ -99,6 +124,11 @@ def main():
     print(f"tone_gain_db = {20 * np.log10(amplitude / TONE_IN_V):.3f}")
     common = 0.5 * (column(tran, "v(outp)") + column(tran, "v(outn)")) - column(tran, "v(vcm)")
     print(f"out_cm_mv = {1e3 * float(np.mean(common[window])):.2f}")
+
+    settle, moves, windows = control_settling(folder, vdd / 2)
+    print(f"control_windows = {windows}")
+    print(f"control_settle_ns = {settle * 1e9:.3f}")
+    print(f"control_window_moves = {moves}")
 
 
 if __name__ == "__main__":

@@ -53,14 +53,15 @@ xenb  enb   en      vddr 0 sg13g2_inv_1
 xclk  clkc  clkd en vddr 0 sg13g2_and2_1
 xsw1n sw1n  sw1     vddr 0 sg13g2_inv_1
 xsw2n sw2n  sw2     vddr 0 sg13g2_inv_1
-xbf   bf    sw1     vddr 0 sg13g2_buf_2
-xbfn  bfn   sw1     vddr 0 sg13g2_inv_2
-xa5   a5    m5      vddr 0 sg13g2_buf_2
-xan5  an5   m5      vddr 0 sg13g2_inv_2
-xa    aa    m0      vddr 0 sg13g2_buf_1
-xan   aan   m0      vddr 0 sg13g2_inv_1
-xb    bb    m0 sw1  vddr 0 sg13g2_and2_1
-xbn   bbn   m0 sw1  vddr 0 sg13g2_nand2_1
+xbf   bf    sw1     vddr 0 sg13g2_buf_4
+xbfn  bfn   sw1     vddr 0 sg13g2_inv_4
+xa5   a5    m5      vddr 0 sg13g2_buf_4
+xan5  an5   m5      vddr 0 sg13g2_inv_4
+xa    aa    m0      vddr 0 sg13g2_buf_4
+xan   aan   m0      vddr 0 sg13g2_inv_4
+xbs   bbs   m0 sw1  vddr 0 sg13g2_nand2_1
+xb    bb    bbs     vddr 0 sg13g2_inv_4
+xbn   bbn   bbs     vddr 0 sg13g2_buf_4
 
 vbrk  vr1m  vr1c  dc 0 ac 0
 vsens vr1m  vr1r  dc 0

@@ -170,3 +170,43 @@ and edited as schematics; no generator is kept for them.
   1.01 fF between SW1 low and high (MP3's two steering cascodes, VINT at VDD/2
   and VDD/6, four corners), against 2.4 fF allowed. This was an AC deck in the
   designer's scratch folder and is not in CI.
+
+7. Master core
+==============
+
+- The core had one series and one ground switch for each bit, a device of
+  2^k fingers whose plate net ran to every unit of the bit. In a
+  common-centroid array that net crosses the array, and its strap differs from
+  bit to bit. Every unit now has its own series and ground switch (0.5 um each)
+  beside it, and only its gate line depends on the bit, so every unit carries
+  the same junctions and strap. The wire-load estimates on VINT and VR1 were
+  removed, because the extracted layout now gives them.
+- With the per-unit switches the schematic calib at tt moved from code 31
+  (words 19, 19, 25, 25) to code 28 (16, 16, 22, 22), and the edge from 1.003
+  to 1.043 MHz. Each unit's plate now carries two junctions of its own, where
+  the 2^k-finger devices shared their diffusions, so the master sees more
+  capacitance per code than the slave, whose switches sit at the virtual
+  ground or the X nodes.
+- The calib transient at tt took 9 min 31 s of CPU with the per-unit
+  switches, against about 5 min before. The 440 switch transistors of the
+  banks are now the larger part of the bench's transistors. The bench's time
+  limit was raised to 30 minutes.
+- The first drawn core, with bank A's 47 fixed units, extracted to 12.01 fF
+  per code and 444 fF on VINT beyond the fixed units (capacitance at VINT by a
+  1 MHz AC probe with SW1 low at codes 0 and 63, tt, mirror off). The per-unit
+  schematic had 11.17 fF and 134 fF, the per-bit one 10.83 fF and 104 fF. VINT
+  reaches all 220 series switches through a strap across the array, and 290 fF
+  of that is wiring (142 fF to VSS, the rest to gate lines, VR1 and VDDT). In
+  the first two phases the word is K/c - F_A - Cp/c, where F_A is bank A's
+  fixed count and Cp the node's own capacitance, so with Cp/c near 37 the
+  first word would fall below zero at every corner. The final word,
+  (I3/I1) K/c - F_B, does not contain F_A, so bank A now keeps 14 fixed
+  units and the 33 others are dummies. With 14 fixed units the extracted core
+  gives 12.50 fF per code (more units now border a grounded dummy) and Cp of
+  384 fF.
+- The master's R2 and R1 were scaled by the extracted capacitance per code,
+  12.50 against the 10.83 fF for which 30 and 20 units centred code 31, to 26
+  and 18 units. Scaling the slave instead would leave the master's word near
+  13 at tt and near 5 at slow_hot, where the phase words approach their lower
+  end. Both choices give the same master-to-slave ratio, because the tuned
+  product is R2 C.
