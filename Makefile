@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.py build/netlist/%.spice
 include rtl/rtl.mk
 
 # ---------------------------------------------------------------- review runs outside CI
--include benches/review.mk
+include benches/review.mk
 
 # ---------------------------------------------------------------- main job
 calib: all

@@ -210,3 +210,12 @@ and edited as schematics; no generator is kept for them.
   13 at tt and near 5 at slow_hot, where the phase words approach their lower
   end. Both choices give the same master-to-slave ratio, because the tuned
   product is R2 C.
+- With bank A's 33 spare fixed units simply drawn as dummies, the extracted
+  core gave core_dnl of 0.24 to 0.28 LSB (0.275 at fast_hot, against 0.25).
+  Neighbouring top plates couple by 0.32 fF above and below and 0.18 fF
+  beside, and a pair adds to VINT only when one plate is on VINT and the
+  other grounded, so a unit beside a fixed unit adds less when it switches in
+  than one beside a dummy. A model of that coupling gave 0.25 and 0.19 LSB
+  for the two SW1 states of that placement, close to the extraction. A local
+  search over which 7 pairs of fixed units to keep brought the model to 0.07
+  LSB in both states.

@@ -180,23 +180,26 @@ rect(dummy, "M5", 3.93, STACK_Y - 0.55, 5.03, STACK_Y + 0.55)
 # word below zero. The final word does not depend on bank A's fixed part.
 #
 # Neighbouring top plates couple by 0.32 fF above and below and 0.18 fF
-# beside. Between units of different bits this coupling changes with the
-# code, so the groups are placed such that it moves no code step by much.
+# beside, and a pair adds to VINT when one plate is on VINT and the other
+# grounded. A unit beside a fixed unit therefore adds less when it switches
+# in than one beside a dummy. The 7 pairs of fixed units kept in bank A were
+# chosen by a local search over this coupling model for the smallest worst
+# code step, 0.07 LSB in either SW1 state (doc/placement_coupling.py).
 PLACEMENT = """
--- B4 BF A5 -- B2 BF A5 A4 B5 BF -- -- B3 B5 --
--- BF B5 -- A4 BF B5 -- AF BF B4 -- A3 BF B4 A5
--- B5 BF A5 -- B3 BF A5 A5 B4 B5 A5 A4 B5 BF --
+-- B4 BF A5 -- B2 BF A5 A4 B5 BF -- -- B3 B5 AF
+-- BF B5 AF A4 BF B5 -- -- BF B4 -- A3 BF B4 A5
+-- B5 BF A5 -- B3 BF A5 A5 B4 B5 A5 A4 B5 BF AF
 A5 BF B4 -- A2 BF B5 A3 A4 BF BF A4 -- B5 BF A5
--- B3 BF A3 A5 B2 BF AF AF B3 B5 AF A5 BF B5 --
-A3 B4 B4 A5 A5 BF B5 A1 A5 B5 -- A5 AF B4 BF --
-A4 BF B5 A4 AF B5 BF A4 AF B1 BF A5 -- BF B5 A2
-A2 B5 BF A0 A5 BF B1 AF A4 BF B5 AF A4 B5 BF A4
--- BF B4 AF A5 -- B5 A5 A1 B5 BF A5 A5 B4 B4 A3
--- B5 BF A5 AF B5 B3 AF AF BF B2 A5 A3 BF B3 --
+AF B3 BF A3 A5 B2 BF -- AF B3 B5 -- A5 BF B5 --
+A3 B4 B4 A5 A5 BF B5 A1 A5 B5 -- A5 -- B4 BF AF
+A4 BF B5 A4 -- B5 BF A4 AF B1 BF A5 -- BF B5 A2
+A2 B5 BF A0 A5 BF B1 AF A4 BF B5 -- A4 B5 BF A4
+AF BF B4 -- A5 -- B5 A5 A1 B5 BF A5 A5 B4 B4 A3
+-- B5 BF A5 -- B5 B3 AF -- BF B2 A5 A3 BF B3 AF
 A5 BF B5 -- A4 BF BF A4 A3 B5 BF A2 -- B4 BF A5
--- B0 B5 A4 A5 B5 B4 A5 A5 BF B3 -- A5 BF B5 --
-A5 B4 BF A3 -- B4 BF AF -- B5 BF A4 -- B5 BF --
--- B5 B3 -- -- BF B5 A4 A5 BF B2 -- A5 BF B4 --
+AF B0 B5 A4 A5 B5 B4 A5 A5 BF B3 -- A5 BF B5 --
+A5 B4 BF A3 -- B4 BF -- -- B5 BF A4 AF B5 BF --
+AF B5 B3 -- -- BF B5 A4 A5 BF B2 -- A5 BF B4 --
 """
 table = [row.split() for row in PLACEMENT.strip().splitlines()]
 ROWS, COLUMNS = len(table), len(table[0])

@@ -212,3 +212,53 @@ def test_post_reads_the_complex_response(tmp_path):
     (tmp_path / "calib_ac.txt").write_text("\n".join(["frequency hre him"] + lines[1:]) + "\n")
     with pytest.raises(MeasureError):
         calib_post.response(str(tmp_path))
+
+
+# ---------------------------------------------------------------- control settling
+def write_controls(folder, windows=24, lead_ns=5.0, late_ns=None, pd_windows=0):
+    """Reset released at 1 us steps; each control move ends lead_ns before the
+    release, and one move late_ns into the first window when late_ns is set."""
+    rows, step = [], 0.1e-9
+    for index in range(windows + pd_windows):
+        start = (index + 1) * 1e-6
+        release = start + 20e-9
+        pd = 1.2 if index < pd_windows else 0.0
+        for time in np.arange(start, start + 900e-9, step * 50):
+            moving = 1 if release - lead_ns * 1e-9 - 2e-9 <= time <= release - lead_ns * 1e-9 else 0
+            if late_ns is not None and index == pd_windows and abs(time - release - late_ns * 1e-9) < 2e-9:
+                moving = 1
+            reset = 1.2 if time < release or time > start + 600e-9 else 0.0
+            rows.append((time, moving, reset, pd))
+    with open(os.path.join(folder, "calib_ctrl.txt"), "w") as handle:
+        handle.write("time moving v(xana.xmaster.rsti) v(l_pd)\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_control_settling_margin_and_no_moves(tmp_path):
+    import calib_post
+    write_controls(str(tmp_path), lead_ns=5.0)
+    settle, moves, windows = calib_post.control_settling(str(tmp_path), 0.6)
+    assert windows == 24 and moves == 0
+    assert settle == pytest.approx(5e-9, abs=0.5e-9)
+
+
+def test_control_move_inside_a_window_is_counted(tmp_path):
+    import calib_post
+    write_controls(str(tmp_path), lead_ns=5.0, late_ns=100.0)
+    _, moves, _ = calib_post.control_settling(str(tmp_path), 0.6)
+    assert moves == 1
+
+
+def test_control_windows_while_powered_down_are_skipped(tmp_path):
+    import calib_post
+    write_controls(str(tmp_path), windows=22, pd_windows=3)
+    _, _, windows = calib_post.control_settling(str(tmp_path), 0.6)
+    assert windows == 22
+
+
+def test_too_few_control_windows_fail(tmp_path):
+    import calib_post
+    write_controls(str(tmp_path), windows=5)
+    with pytest.raises(MeasureError):
+        calib_post.control_settling(str(tmp_path), 0.6)

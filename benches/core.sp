@@ -1,0 +1,252 @@
+rctune core: master core DNL from the charge time, and plate lag at the compare edge
+* ----------------------------------------------------------------------------
+* core.sp  master core DNL and plate lag at VCOMP
+* ----------------------------------------------------------------------------
+
+.include $ROOT/build/netlist/rct_bias.spice
+.include $ROOT/build/netlist/rct_iref.spice
+
+* ---------------------------------------------------------------- timing
+* One slot per code: the word changes at its start, the reset opens at rel.
+* The longest charge (code 63 with SW1 high at slow_cold) takes 0.66 us on
+* the schematic and 0.80 us on the extracted core.
+* At slow_cold the series switches are nearly off when VINT reaches VCOMP,
+* so the ramp bends there: against a 1 ns step, a 10 ns step moved single
+* code steps by 0.03 LSB and a 5 ns step by 0.006 LSB.
+.param slot = 1u
+.param rel  = 80n
+.param edge = 1n
+.param tmax = 5n
+
+* ---------------------------------------------------------------- supplies
+vdda  vdda  0  {vdd}
+vddt  vddt  0  {vdd}
+vdl   vdl   0  {vdd}
+ven   en    0  {vdd}
+venb  enb   0  0
+
+* ---------------------------------------------------------------- reference
+xbias  vdda 0 vbn vcm ibt  rct_bias
+xiref  vddt 0 ibt en enb vg vr1 vcomp vcas  rct_iref
+
+* ---------------------------------------------------------------- word and SW1
+* The word counts up from slot 1, and SW1 rises with slot 65. Slot 0 starts
+* from the operating point and slot 65 from the last charge with SW1 low, so
+* neither is measured: code 0 with SW1 high is taken from slot 129.
+va0   a0    0  pulse(0 {vdd} { 2*slot} {edge} {edge} { 1*slot - edge} {  2*slot})
+va1   a1    0  pulse(0 {vdd} { 3*slot} {edge} {edge} { 2*slot - edge} {  4*slot})
+va2   a2    0  pulse(0 {vdd} { 5*slot} {edge} {edge} { 4*slot - edge} {  8*slot})
+va3   a3    0  pulse(0 {vdd} { 9*slot} {edge} {edge} { 8*slot - edge} { 16*slot})
+va4   a4    0  pulse(0 {vdd} {17*slot} {edge} {edge} {16*slot - edge} { 32*slot})
+va5   a5    0  pulse(0 {vdd} {33*slot} {edge} {edge} {32*slot - edge} { 64*slot})
+vsw1  sw1   0  pwl(0 0 {65*slot} 0 {65*slot + edge} {vdd})
+
+* ---------------------------------------------------------------- select logic of rct_master
+* Ideal gates stand in for the kit cells, which slow every Newton step and
+* leave the operating point to source stepping.
+bsw1n sw1n  0  v = {vdd} - v(sw1)
+bbf   bf    0  v = v(sw1)
+bbfn  bfn   0  v = {vdd} - v(sw1)
+ban0  an0   0  v = {vdd} - v(a0)
+ban1  an1   0  v = {vdd} - v(a1)
+ban2  an2   0  v = {vdd} - v(a2)
+ban3  an3   0  v = {vdd} - v(a3)
+ban4  an4   0  v = {vdd} - v(a4)
+ban5  an5   0  v = {vdd} - v(a5)
+bb0   b0    0  v = v(a0) * v(sw1) / {vdd}
+bb1   b1    0  v = v(a1) * v(sw1) / {vdd}
+bb2   b2    0  v = v(a2) * v(sw1) / {vdd}
+bb3   b3    0  v = v(a3) * v(sw1) / {vdd}
+bb4   b4    0  v = v(a4) * v(sw1) / {vdd}
+bb5   b5    0  v = v(a5) * v(sw1) / {vdd}
+bbn0  bn0   0  v = {vdd} - v(b0)
+bbn1  bn1   0  v = {vdd} - v(b1)
+bbn2  bn2   0  v = {vdd} - v(b2)
+bbn3  bn3   0  v = {vdd} - v(b3)
+bbn4  bn4   0  v = {vdd} - v(b4)
+bbn5  bn5   0  v = {vdd} - v(b5)
+
+* ---------------------------------------------------------------- reset
+* RSTI is held from the start of each slot to rel and closes again as soon as
+* VINT passes VCOMP, so that the mirror never leaves saturation and every code
+* starts from the same state. The flag holds on cflag until the next slot.
+vwin  win    0  pulse({vdd} 0 {rel} {edge} {edge} {slot - rel - edge} {slot})
+sset  vdl    flag  vint vcomp  sflag
+sclr  flag   0     win  0      swin
+cflag flag   0  20f
+brst  rst_s  0  v = max(v(flag), v(win))
+rrst  rst_s  rsti  20k
+crst  rsti   0  100f
+.model sflag sw vt=0.02 vh=0.005 ron=1k roff=1e12
+.model swin  sw vt={vdd/2} vh=0.1 ron=200k roff=1e12
+
+* ---------------------------------------------------------------- core
+xdut  vddt 0 vg vcas vr1 vcomp vint rsti sw1 sw1n
++     a0 a1 a2 a3 a4 a5 an0 an1 an2 an3 an4 an5
++     b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
++     bf bfn  rct_tunecore
+
+* ---------------------------------------------------------------- calibration
+* An ideal capacitor on VINT, zero in the sweep and set by alter in the
+* calibration runs, turns the charge time into capacitance.
+.param ccal_value = 320f
+ccal  vint  0  0
+
+* ---------------------------------------------------------------- DC start
+* Without the nodesets and the 1 Tohm shunts, Newton misses the operating
+* point at every corner and gmin stepping takes over.
+.option itl1=500 rshunt=1e12
+.nodeset v(vg)={vdd-0.5} v(vr1)={vdd/3} v(vcomp)={vdd/2} v(vbn)=0.35
+
+.csparam slot = {slot}
+.csparam tmax = {tmax}
+.csparam supply = {vdd}
+.csparam ccal_value = {ccal_value}
+.csparam ccal_half = {ccal_value / 2}
+
+.control
+set num_threads=1
+
+* The operating point must converge by itself, so the transient fallback is
+* switched off and a failed point ends the run with an error.
+optran 1 1 1 0 1u 0
+
+save v(vint) v(vcomp) v(rsti) v(xdut.xa0_1) v(xdut.xb0_1)
+let nslot = 130
+let tstop = nslot * slot
+let tcal = 4 * slot
+let vhalf = supply / 2
+
+* ---------------------------------------------------------------- sweep
+* Vectors belong to the plot of their analysis, so the sweep's results are
+* read back through its plot name after the calibration runs. A measure keeps
+* seven digits, so every delay is measured as one interval (trig to targ)
+* rather than as the difference of two absolute times.
+tran 1n $&tstop 0 $&tmax
+set sweep = $curplot
+let bad = 0
+let over = v(vint) - v(vcomp)
+
+let delay = vector(nslot)
+let k = 0
+while k < nslot
+  let t_from = k * slot
+  let t_to = t_from + slot
+  let released = -1
+  let crossed = -1
+  let charge = -1
+  meas tran released when v(rsti)=$&vhalf fall=1 td=$&t_from > /dev/null
+  meas tran crossed when over=0 rise=1 td=$&t_from > /dev/null
+  meas tran charge trig v(rsti) val=$&vhalf fall=1 td=$&t_from targ over val=0 rise=1 td=$&t_from > /dev/null
+  if (released > t_from) & (crossed > released) & (crossed < t_to) & (abs(charge - crossed + released) < 1e-9)
+    let delay[k] = charge
+  else
+    let bad = bad + 1
+    echo "core: slot $&k gave no crossing in its own slot"
+  end
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- DNL
+* Codes 0 to 63 with SW1 low are slots 1 to 64. With SW1 high, code 0 is
+* slot 129 and codes 1 to 63 are slots 66 to 128.
+let low = delay[1,64]
+let high = vector(64)
+let high[0] = delay[129]
+let j = 1
+while j < 64
+  let high[j] = delay[j + 65]
+  let j = j + 1
+end
+
+let avg_low = (low[63] - low[0]) / 63
+let avg_high = (high[63] - high[0]) / 63
+let dnl_low = vecmax(abs((low[1,63] - low[0,62]) / avg_low - 1))
+let dnl_high = vecmax(abs((high[1,63] - high[0,62]) / avg_high - 1))
+let dnl = max(dnl_low, dnl_high)
+
+* ---------------------------------------------------------------- plate lag at code 63
+* The bit 0 units are the only ones whose plates keep their names through
+* extraction, because every other bit has several interchangeable units.
+let lag_a_v = v(vint) - v(xdut.xa0_1)
+let lag_b_v = v(vint) - v(xdut.xb0_1)
+let t_a = 64 * slot
+let t_b = 128 * slot
+let lag_a = -999
+let lag_b = -999
+let vc_a = -1
+let vc_b = -1
+meas tran lag_a find lag_a_v when over=0 rise=1 td=$&t_a > /dev/null
+meas tran lag_b find lag_b_v when over=0 rise=1 td=$&t_b > /dev/null
+meas tran vc_a find v(vcomp) when over=0 rise=1 td=$&t_a > /dev/null
+meas tran vc_b find v(vcomp) when over=0 rise=1 td=$&t_b > /dev/null
+if (lag_a < -1) | (lag_b < -1) | (vc_a < 0) | (vc_b < 0)
+  let bad = bad + 1
+  echo "core: no plate lag at code 63"
+end
+
+* ---------------------------------------------------------------- calibration runs
+* Codes 0 to 2 with SW1 low again, with half of ccal_value on VINT and then
+* with all of it. The switch lag makes the charge time depend a little on the
+* ramp rate (0.15 % of c_code_ff for each doubling of ccal at slow_cold), so
+* the two slopes are extrapolated to no added capacitance.
+set calplots = ( )
+foreach value $&ccal_half $&ccal_value
+  alter ccal = $value
+  tran 1n $&tcal 0 $&tmax
+  set calplots = ( $calplots $curplot )
+  let bad = 0
+  let over = v(vint) - v(vcomp)
+  let shift = vector(3)
+  let k = 1
+  while k < 4
+    let t_from = k * slot
+    let t_to = t_from + slot
+    let released = -1
+    let crossed = -1
+    let charge = -1
+    meas tran released when v(rsti)=$&vhalf fall=1 td=$&t_from > /dev/null
+    meas tran crossed when over=0 rise=1 td=$&t_from > /dev/null
+    meas tran charge trig v(rsti) val=$&vhalf fall=1 td=$&t_from targ over val=0 rise=1 td=$&t_from > /dev/null
+    if (released > t_from) & (crossed > released) & (crossed < t_to) & (abs(charge - crossed + released) < 1e-9)
+      let shift[k - 1] = charge - {$sweep}.delay[k]
+    else
+      let bad = bad + 1
+      echo "core: calibration slot $&k with $value gave no crossing in its own slot"
+    end
+    let k = k + 1
+  end
+  if vecmin(shift) <= 0
+    let bad = bad + 1
+    echo "core: $value on VINT did not lengthen the charge"
+  end
+  let ff_per_s = $value / mean(shift) * 1e15
+end
+set half = $calplots[1]
+set full = $calplots[2]
+
+* ---------------------------------------------------------------- figures
+let bad = {$sweep}.bad + {$half}.bad + {$full}.bad
+if bad = 0
+  let ff_per_s = 2 * {$half}.ff_per_s - {$full}.ff_per_s
+  let lsb_ns = {$sweep}.avg_low * 1e9
+  let c_code_ff = {$sweep}.avg_low * ff_per_s
+  let c_zero_ff = {$sweep}.low[0] * ff_per_s
+  let dnl_lsb = {$sweep}.dnl
+  let dnl_low_lsb = {$sweep}.dnl_low
+  let dnl_high_lsb = {$sweep}.dnl_high
+  let lag_a_mv = {$sweep}.lag_a * 1e3
+  let lag_b_mv = {$sweep}.lag_b * 1e3
+  let ronc_error_pct = ({$sweep}.lag_b - {$sweep}.lag_a) / (({$sweep}.vc_a + {$sweep}.vc_b) / 2) * 100
+  echo "dnl_lsb = $&dnl_lsb"
+  echo "dnl_low_lsb = $&dnl_low_lsb"
+  echo "dnl_high_lsb = $&dnl_high_lsb"
+  echo "lsb_ns = $&lsb_ns"
+  echo "c_code_ff = $&c_code_ff"
+  echo "c_zero_ff = $&c_zero_ff"
+  echo "lag_a_mv = $&lag_a_mv"
+  echo "lag_b_mv = $&lag_b_mv"
+  echo "ronc_error_pct = $&ronc_error_pct"
+end
+.endc
+.end

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# review.mk  review runs outside CI: noise budget and crossings
+# ----------------------------------------------------------------------------
+REVIEW           := signoff/review/rctune.toml
+REVIEW_OUT       := build/review
+CROSS_OUT        := $(REVIEW_OUT)/crossings
+CROSS_BENCHES    := loop iref bias
+CROSS_CORNERS    := fast_hot_lowv fast_cold slow_lowrc fast_highrc
+HEADROOM_CORNERS := slow_cold fast_cold
+
+CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),$(bench).$(corner)))
+CROSS_RUNS += $(foreach corner,$(HEADROOM_CORNERS),headroom.$(corner))
+CROSS_LOGS := $(CROSS_RUNS:%=$(CROSS_OUT)/%.log)
+
+.PHONY: noise-budget crossings
+
+# ---------------------------------------------------------------- noise budget
+noise-budget: netlists
+	signoff sim $(REVIEW) noise_budget --corner slow_hot -j 1 --out $(REVIEW_OUT)/noise_budget
+	$(PYTHON) benches/noise_budget.py --rst $(REVIEW_OUT)/noise_budget/spec/noise_budget/slow_hot
+
+# ---------------------------------------------------------------- crossings
+# Each run gets its own --out folder, because signoff refuses a second run in
+# a folder that is in use, so `make -j2 crossings` may run any two at once.
+# A failed run is recorded with its exit status and does not stop the others,
+# because the document lists failures too.
+crossings: $(CROSS_LOGS)
+	$(PYTHON) benches/crossings.py $(CROSS_OUT) doc/crossings.rst
+
+$(CROSS_OUT)/%.log: netlists
+	@mkdir -p $(@D)
+	@echo "signoff sim $(REVIEW) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 --out $(CROSS_OUT)/$*" | tee $@
+	@signoff sim $(REVIEW) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 \
+	  --out $(CROSS_OUT)/$* >> $@ 2>&1; echo "exit status $$?" >> $@
+	@tail -n 2 $@
+
+# ---------------------------------------------------------------- calib review runs
+# A capacitor on VINT, a RECAL after the first calibration and a master held
+# powered, each at tt, and the whole calibration at fast_cold, where RC is
+# lowest. Each run takes 10 to 20 minutes of one core.
+REVIEW_CALIB := tt_vint20f,tt_recal,tt_powered,fast_cold
+
+.PHONY: review-calib
+review-calib: all
+	signoff sim $(REVIEW) calib --corner $(REVIEW_CALIB) --samples 0 -j 4 --out $(REVIEW_OUT)/calib
+
+# ---------------------------------------------------------------- core crossings
+# The drawn core's own bench at the crossing corners, on its extraction.
+CROSS_CORE := fast_hot_lowv,fast_cold,slow_lowrc,fast_highrc
+
+.PHONY: crossings-core
+crossings-core: layout
+	signoff sim signoff/review/rct_tunecore.toml core --corner $(CROSS_CORE) -j 4 \
+	  --out $(REVIEW_OUT)/crossings-core
