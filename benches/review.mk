@@ -15,9 +15,12 @@ CROSS_LOGS := $(CROSS_RUNS:%=$(CROSS_OUT)/%.log)
 .PHONY: noise-budget crossings
 
 # ---------------------------------------------------------------- noise budget
+# The word is the one that the whole run calibrates to at slow_hot.
+NOISE_WORD := 18
+
 noise-budget: netlists
-	signoff sim $(REVIEW) noise_budget --corner slow_hot -j 1 --out $(REVIEW_OUT)/noise_budget
-	$(PYTHON) benches/noise_budget.py --rst $(REVIEW_OUT)/noise_budget/spec/noise_budget/slow_hot
+	signoff sim $(REVIEW) noise_budget --corner slow_hot --at word=$(NOISE_WORD) -j 1 --out $(REVIEW_OUT)/noise_budget
+	$(PYTHON) benches/noise_budget.py --rst $(REVIEW_OUT)/noise_budget/spec/noise_budget/slow_hot_word_$(NOISE_WORD).0
 
 # ---------------------------------------------------------------- crossings
 # Each run gets its own --out folder, because signoff refuses a second run in

@@ -314,7 +314,21 @@ control settling 3.70 ns.
 
 .. begin core table
 
-The core bench at the crossing corners has not been run yet.
+The core bench (core) was run on the extracted core at the crossing corners
+by ``make crossings-core`` (2026-12-22), with the command
+``signoff sim signoff/review/rct_tunecore.toml core --corner
+fast_hot_lowv,fast_cold,slow_lowrc,fast_highrc -j 4 --out
+build/review/crossings-core``. The row core_dnl (0.25 LSB max) is met at
+every crossing corner.
+
+=============  =======  =========  =========  ==============  ==============
+Corner         dnl_lsb  c_code_ff  lsb_ns     lag A / B, mV   ronc_error_pct
+=============  =======  =========  =========  ==============  ==============
+fast_hot_lowv  0.0769   11.607     5.785      0.155 / 0.158   0.0005
+fast_cold      0.0765   11.624     5.354      0.104 / 0.101   -0.0005
+slow_lowrc     0.0757   11.570     5.429      0.706 / 0.691   -0.0029
+fast_highrc    0.0662   13.485     7.572      0.088 / 0.085   -0.0006
+=============  =======  =========  =========  ==============  ==============
 
 .. end core table
 

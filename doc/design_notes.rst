@@ -219,3 +219,9 @@ and edited as schematics; no generator is kept for them.
   for the two SW1 states of that placement, close to the extraction. A local
   search over which 7 pairs of fixed units to keep brought the model to 0.07
   LSB in both states.
+- With the new placement the core extracted to 12.55 fF per code at tt, and
+  the clean-clone CI run calibrated to code 29 at tt (words 31, 31, 30, 30),
+  where the placement before it gave 31. The edges over the corners span
+  0.982 (slow_hot) to 1.029 MHz (tt), which is about centred on 1 MHz, so R2
+  was left at 26 units. One unit less would lower every edge by about 3.8 %
+  and put slow_hot below 0.95 MHz.

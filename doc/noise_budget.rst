@@ -12,30 +12,30 @@ rctune noise budget
 The slave's input-referred noise from 10 kHz to 1 MHz comes almost entirely
 from the resistors of the two biquads, and R3 of biquad B alone gives two
 thirds of the noise power. The worst corner is slow_hot, where the master
-settles on word 17. There the total is 90.96 uVrms against the
-specification's limit of 150 uVrms, a margin of 59.0 uVrms or 39 % of the
+settles on word 18. There the total is 93.72 uVrms against the
+specification's limit of 150 uVrms, a margin of 56.3 uVrms or 38 % of the
 limit, where 10 % is required.
 
-The subtotals at slow_hot and word 17 are listed below. Each share is a share
+The subtotals at slow_hot and word 18 are listed below. Each share is a share
 of the integrated noise power, so the shares add up to 100 %, and each uVrms
 figure is the noise that the group would give alone.
 
 ================================  =====  =======
 Source                            uVrms  Share %
 ================================  =====  =======
-slave resistors, biquads A and B  86.54    90.52
-op-amp A                          19.90     4.79
-op-amp B                          19.54     4.61
-slave bank switches                0.96     0.01
+slave resistors, biquads A and B  89.25    90.67
+op-amp A                          20.05     4.58
+op-amp B                          20.27     4.68
+slave bank switches                1.01     0.01
 bias cell, drivers and master      0.00     0.00
 bench source, load and others      2.31     0.06
-sum of the groups                 90.96   100.00
-total (inoise_total)              90.96   100.00
+sum of the groups                 93.72   100.00
+total (inoise_total)              93.72   100.00
 ================================  =====  =======
 
 The noise budget in rctune: architecture and budgets (section 5.2) allows
 about 80 uVrms for the resistors and 110 uVrms in all at slow_hot. The
-resistors give 86.5 uVrms, and the two op-amps together 27.9 uVrms, well
+resistors give 89.3 uVrms, and the two op-amps together 28.5 uVrms, well
 inside what the budget leaves for them.
 
 2. Noise by device group
@@ -48,29 +48,29 @@ rct_opamp schematic and of rct_filter.spice.
 ============================================================  =====  =======
 Source                                                        uVrms  Share %
 ============================================================  =====  =======
-biquad A R1                                                   14.68     2.61
-biquad A R2                                                    7.53     0.68
-biquad A R3                                                   39.38    18.74
-biquad A bank switches and MIM series resistance               0.57     0.00
-op-amp A, input pair (XMIP, XMIN)                             10.45     1.32
-op-amp A, input cascodes (XMKP, XMKN)                          4.44     0.24
-op-amp A, first-stage loads (XMLP, XMLN, XMFP, XMFN)          16.33     3.22
+biquad A R1                                                   14.69     2.46
+biquad A R2                                                    7.53     0.65
+biquad A R3                                                   39.69    17.94
+biquad A bank switches and MIM series resistance               0.59     0.00
+op-amp A, input pair (XMIP, XMIN)                             10.54     1.27
+op-amp A, input cascodes (XMKP, XMKN)                          4.47     0.23
+op-amp A, first-stage loads (XMLP, XMLN, XMFP, XMFN)          16.43     3.07
 op-amp A, tail (XMT)                                           0.00     0.00
-op-amp A, second stage (XMOP, XMON, XMSP, XMSN, XMRP, XMRN)    0.78     0.01
-op-amp A, Miller banks and nulling resistors (XRZ, XMW, XCC)   0.06     0.00
+op-amp A, second stage (XMOP, XMON, XMSP, XMSN, XMRP, XMRN)    0.79     0.01
+op-amp A, Miller banks and nulling resistors (XRZ, XMW, XCC)   0.07     0.00
 op-amp A, CMFB (XRS, XCS, XMCT, XMC1, XMC2, XMD1, XMD2)        0.01     0.00
 op-amp A, own bias (XMB1 to XMB4)                              0.00     0.00
 op-amp A, common-mode start-up (XMU)                           0.03     0.00
-biquad B R1                                                    7.03     0.60
-biquad B R2                                                    7.04     0.60
-biquad B R3                                                   74.62    67.30
-biquad B bank switches and MIM series resistance               0.77     0.01
-op-amp B, input pair (XMIP, XMIN)                             11.28     1.54
-op-amp B, input cascodes (XMKP, XMKN)                          4.64     0.26
-op-amp B, first-stage loads (XMLP, XMLN, XMFP, XMFN)          15.24     2.81
+biquad B R1                                                    7.18     0.59
+biquad B R2                                                    7.19     0.59
+biquad B R3                                                   77.55    68.46
+biquad B bank switches and MIM series resistance               0.82     0.01
+op-amp B, input pair (XMIP, XMIN)                             11.72     1.56
+op-amp B, input cascodes (XMKP, XMKN)                          4.82     0.26
+op-amp B, first-stage loads (XMLP, XMLN, XMFP, XMFN)          15.79     2.84
 op-amp B, tail (XMT)                                           0.00     0.00
-op-amp B, second stage (XMOP, XMON, XMSP, XMSN, XMRP, XMRN)    0.89     0.01
-op-amp B, Miller banks and nulling resistors (XRZ, XMW, XCC)   0.09     0.00
+op-amp B, second stage (XMOP, XMON, XMSP, XMSN, XMRP, XMRN)    0.92     0.01
+op-amp B, Miller banks and nulling resistors (XRZ, XMW, XCC)   0.10     0.00
 op-amp B, CMFB (XRS, XCS, XMCT, XMC1, XMC2, XMD1, XMD2)        0.02     0.00
 op-amp B, own bias (XMB1 to XMB4)                              0.00     0.00
 op-amp B, common-mode start-up (XMU)                           0.04     0.00
@@ -81,8 +81,8 @@ master and CLKD delay, powered down                            0.00     0.00
 source resistance, 100 ohm per side (bench)                    2.31     0.06
 output load, 1 pF and 100 kohm (bench)                         0.02     0.00
 other bench devices (clock input, lone unit)                   0.00     0.00
-sum of the groups                                             90.96   100.00
-total (inoise_total)                                          90.96   100.00
+sum of the groups                                             93.72   100.00
+total (inoise_total)                                          93.72   100.00
 ============================================================  =====  =======
 
 In each op-amp the first-stage loads give more noise than the input pair.
@@ -116,19 +116,19 @@ unit in the same run, loaded by a noiseless resistor, gives 1.0001 times
 sqrt(4kTR) at 1 MHz, and the flicker noise of the slave's rppd units is
 below 0.01 % of the total.
 
-The word is a parameter of the deck (word, 17 by default) and can be set
+The word is a parameter of the deck (word, 17 by default, 18 in ``make noise-budget``) and can be set
 with ``--at word=N``. The deck prints the word read back from the slave's
 lines only where it equals the parameter. The totals at the four CI corners,
 each at the word that the master chose there, are compared below with the
-calib figures of the last whole signoff run.
+calib figures of the CI run on a clean clone (extracted core).
 
 =========  ====  ============  ============  ==========
 Corner     Word  noise_budget  calib         Difference
 =========  ====  ============  ============  ==========
-tt         31    78.1465       78.1465       0.0000 %
-slow_cold  19    77.0842       77.0842       0.0000 %
-slow_hot   17    90.9597       90.9597       0.0000 %
-fast_hot   46    79.2636       79.2636       0.0000 %
+tt         29    74.550        74.5501       under 0.001 %
+slow_cold  18    74.857        74.8572       under 0.001 %
+slow_hot   18    93.723        93.7228       under 0.001 %
+fast_hot   46    79.263        79.2634       under 0.001 %
 =========  ====  ============  ============  ==========
 
 4. Runs
@@ -136,17 +136,16 @@ fast_hot   46    79.2636       79.2636       0.0000 %
 
 The tables of sections 1 and 2 come from ``make noise-budget`` on 2026-12-22
 (UTC), which runs the following command from the project's root at slow_hot
-and word 17, the deck's default, and prints both tables:
+and word 18, and prints both tables:
 
 ::
 
-    signoff sim signoff/review/rctune.toml noise_budget --corner slow_hot -j 1 --out build/review/noise_budget
+    signoff sim signoff/review/rctune.toml noise_budget --corner slow_hot --at word=18 -j 1 --out build/review/noise_budget
 
 The comparison at the other corners used the same command with
-``--corner tt --at word=31``, ``--corner slow_cold --at word=19`` and
-``--corner fast_hot --at word=46``. Every run used the schematic netlists:
+``--corner tt --at word=29``, ``--corner slow_cold --at word=18`` and
+``--corner fast_hot --at word=46``. The slave is simulated from schematics:
 the xschem netlists of rct_bias, rct_opamp and rct_fbank with the hand-written
-rct_filter.spice and rct_ana.spice for the slave, and rct_master.spice with
-the netlists of rct_iref, rct_comp and rct_tunecore for the powered-down
-master. The schematics carry estimated wire loads and no layout is
-extracted.
+rct_filter.spice and rct_ana.spice. The powered-down master is
+rct_master.spice with the netlists of rct_iref and rct_comp and the
+extracted rct_tunecore (capacitance only).

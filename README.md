@@ -22,65 +22,76 @@ slave banks and powers the master down.
 ## 1. Results
 
 Leaf cells are xschem schematics, the upper levels are hand-written SPICE, and
-the logic runs through d_cosim with Verilator. Every figure below comes from
-the schematic netlists with estimated wire loads, in the run
-`signoff run signoff/rctune.toml` at the four corners of the specification
-(tt, slow_cold, slow_hot, fast_hot) and five fixed-seed mismatch samples at tt.
-No layout has been extracted yet. The table gives the value at tt and the
-worst value over the corners with the corner where it occurs.
+the logic runs through d_cosim with Verilator. The master core (rct_tunecore)
+is drawn by layout/rct_tunecore.py and every whole-circuit run uses its
+extraction (capacitance only); every other cell is simulated from its
+schematic. The figures below come from one run of .ci/run on a clean clone
+(`make check`, 36 min 12 s on eight cores), which ran `signoff run` on
+signoff/rct_tunecore.toml (SIGNOFF PASS, the lock compared only in the
+project's own tree) and on signoff/rctune.toml (SIGNOFF OPEN, 23 of 31 rows
+met, the 8 open rows being the model and flow rows that are not built). The
+corners are tt, slow_cold, slow_hot and fast_hot, and the mismatch samples are
+five fixed-seed samples at tt. Each row is given at its worst corner, and the
+margin is the distance to the nearer limit.
 
-| Row | Bench | Limit | tt | Worst | Where |
+| Row | Bench | Limit | Worst | Where | Margin |
 |---|---|---|---|---|---|
-| ripple-band edge | calib | 0.95 to 1.05 MHz | 1.003 | 0.975 | slow_cold |
-| edge, mismatch samples | calib | 0.95 to 1.05 MHz | | 1.031 | tt sample 1 |
-| attenuation at 4 MHz | calib | 40 dB min | 55.8 | 55.1 | fast_hot |
-| input-referred noise, 10 kHz to 1 MHz | calib | 150 uVrms max | 78.1 | 91.0 | slow_hot |
-| DONE after reset release | calib | 30 us max | 27.95 | 27.95 | tt |
-| filter power, master powered down | calib | 3.2 mW max | 2.53 | | tt only |
-| CLKD window error (own row) | calib | 0.25 ns max | 0.01 | 0.04 | fast_hot |
-| transient tone gain after the ramp (own row) | calib | 11 to 13.5 dB | 12.06 | 12.03 | slow_hot |
-| output common mode against VCM (own row) | calib | 50 mV max | 14.4 | 17.6 | slow_cold |
-| op-amp A unity-gain frequency | loop | 40 MHz min | 84.8 | 63.7 | slow_hot |
-| op-amp B unity-gain frequency | loop | 40 MHz min | 77.4 | 58.8 | slow_hot |
-| op-amp A phase margin in its biquad | loop | 55 deg min | 66.9 | 65.2 | fast_hot |
-| op-amp B phase margin in its biquad | loop | 55 deg min | 84.4 | 84.4 | tt |
-| CMFB A phase margin | loop | 45 deg min | 59.0 | 57.3 | fast_hot |
-| CMFB B phase margin | loop | 45 deg min | 59.0 | 57.0 | fast_hot |
-| reference loop phase margin | iref | 45 deg min | 67.5 | 66.8 | fast_hot |
-| reference start-up to 0.1 LSB | iref | 2.0 us max | 1.00 | 1.59 | slow_hot |
-| bias start-up | bias | 10 us max | 2.0 | 2.0 | tt |
-| master off-current (stretch) | calib | 1 uA max | | 0.41 | fast_hot |
-| edge within 3 % (stretch) | calib | 0.97 to 1.03 MHz | 1.003 | 0.975 | slow_cold |
+| ripple-band edge | calib | 0.95 to 1.05 MHz | 1.029 MHz (0.982 at slow_hot) | tt | 0.021 MHz |
+| edge, mismatch samples | calib | 0.95 to 1.05 MHz | 1.028 MHz (0.989 to 1.028) | tt sample 2 | 0.022 MHz |
+| attenuation at 4 MHz | calib | 40 dB min | 54.9 dB | tt | 14.9 dB |
+| input-referred noise, 10 kHz to 1 MHz | calib | 150 uVrms max | 93.7 uVrms | slow_hot | 56.3 uVrms |
+| DONE after reset release | calib | 30 us max | 27.95 us | tt | 2.05 us |
+| filter power, master powered down | calib | 3.2 mW max | 2.53 mW | tt only | 0.67 mW |
+| transient tone gain after the ramp (own row) | calib | 11 to 13.5 dB | 12.04 dB | slow_hot | 1.04 dB |
+| output common mode against VCM (own row) | calib | -50 to 50 mV | 17.6 mV | slow_cold | 32.4 mV |
+| CLKD window error (own row) | calib | -0.25 to 0.25 ns | 0.04 ns | fast_hot | 0.21 ns |
+| control settled before VINT's reset opens (own row) | calib | 1 ns min | 3.76 ns | fast_hot | 2.76 ns |
+| control moves inside a charge window (own row) | calib | 0 max | 0 | every corner | 0 |
+| op-amp A unity-gain frequency | loop | 40 MHz min | 63.7 MHz | slow_hot | 23.7 MHz |
+| op-amp B unity-gain frequency | loop | 40 MHz min | 58.8 MHz | slow_hot | 18.8 MHz |
+| op-amp A phase margin in its biquad | loop | 55 deg min | 65.2 deg | fast_hot | 10.2 deg |
+| op-amp B phase margin in its biquad | loop | 55 deg min | 84.4 deg | tt | 29.4 deg |
+| CMFB A phase margin | loop | 45 deg min | 57.3 deg | fast_hot | 12.3 deg |
+| CMFB B phase margin | loop | 45 deg min | 57.0 deg | fast_hot | 12.0 deg |
+| reference loop phase margin | iref | 45 deg min | 68.9 deg | fast_hot | 23.9 deg |
+| reference start-up to 0.1 LSB | iref | 2.0 us max | 1.58 us | slow_hot | 0.42 us |
+| bias start-up | bias | 10 us max | 2.0 us | tt | 8.0 us |
+| core DNL, extracted core (rct_tunecore) | core | 0.25 LSB max | 0.086 LSB | slow_hot | 0.164 LSB |
+| logic bench failures and unknowns after reset | rtl | 0 max | 0 | | 0 |
+| edge within 3 % (stretch) | calib | 0.97 to 1.03 MHz | 1.029 MHz | tt | 0.001 MHz |
+| master off-current (stretch) | calib | 1 uA max | 0.69 uA | fast_hot | 0.31 uA |
 
-All rows come from one run of .ci/run on a clean clone (`make check`, 8 min 45 s
-on eight cores). The bias start-up is counted from the start of the supply ramp,
-which is earlier than the 1.08 V crossing. The logic's rows (rtl failures and
-unknown outputs after reset) are 0 in `make rtl_bench`. At tt the master
-decides the words 19, 19, 25 and 25, so the latched code is 31, and the
-calibrated response is plotted against the ideal in doc/response_tt.png
-(`make plots`, from the run that `make calib` leaves).
+The master decides the words 31, 31, 30 and 30 at tt, so the latched code is
+29 (18 at slow_cold and slow_hot, 46 at fast_hot). The calibrated edge spans
+0.982 to 1.029 MHz over the corners, so the spread between corners rather
+than the centring sets the margin. The bias start-up is counted from the
+start of the supply ramp. The calibrated response at tt is plotted against
+the ideal in doc/response_tt.png, drawn by doc/plot_response.py from that CI
+run's tt folder (`make plots` draws it from the run that `make calib`
+leaves).
 
-The model of tuning errors, the logic's OpenROAD flow, the master core's
-layout and the crossing runs are not built yet. They stand in signoff/pending
-with their reasons, so `signoff run` ends SIGNOFF OPEN and prints them.
+The drawn core is 111.1 um by 131.1 um (14,566 um2) and is shown in
+doc/layout_tunecore.png. On its extraction the core bench gives 12.55 fF per
+code at tt, against 11.15 fF on the per-unit schematic, and the master's R2
+and R1 were scaled to 26 and 18 units for it. The design notes give the
+failures met on the way, doc/design_review.rst the review runs (20 fF on VINT,
+RECAL, a master powered from the start, fast_cold), doc/noise_budget.rst the
+noise by source at slow_hot and doc/crossings.rst the crossing runs. The
+model, the logic's OpenROAD flow and the other items in signoff/pending are
+not built or not met yet, and `signoff run` prints them.
 
-One calib run (about 52 us of transient, then .ac and .noise, one thread) took
-the following wall-clock times in that run, with nine such runs sharing the
-eight cores.
-
-| Corner | Time |
-|---|---|
-| tt | 297 s |
-| slow_cold | 282 s |
-| slow_hot | 274 s |
-| fast_hot | 286 s |
-| tt mismatch samples | 257 to 291 s |
+One calib run (about 52 us of transient, then .ac and .noise, one thread)
+took 13.4 to 14.0 minutes of wall-clock time in that run with eight runs
+sharing the eight cores, and the ninth (tt sample 5) 12.1 minutes. A calib run
+alone takes about 10.7 CPU minutes at tt. The core bench took about 10 minutes
+for its four corners running at once.
 
 ## 2. Use
 
-The main job is a calibration at the typical corner on the schematic
-netlists. It prints the four words (m1 to m4), the final word (code), the
-ripple-band edge (edge_mhz) and DONE's time after reset release (done_us):
+The main job is a calibration at the typical corner, with the extracted
+master core and the schematics of the other cells. It prints the four words
+(m1 to m4), the final word (code), the ripple-band edge (edge_mhz) and DONE's
+time after reset release (done_us):
 
     make calib
 
@@ -88,6 +99,15 @@ The tests build everything from source, run pytest and run `signoff run` on
 each configuration in signoff/:
 
     make check
+
+The review runs are kept out of CI and record their results in doc/:
+
+| Target | Runs | Recorded in |
+|---|---|---|
+| `make review-calib` | calib with 20 fF on VINT, with RECAL, with the master powered from the start, and at fast_cold | doc/design_review.rst |
+| `make crossings` | loop, iref, bias and headroom at the crossing corners | doc/crossings.rst |
+| `make crossings-core` | the core bench at the crossing corners | doc/crossings.rst |
+| `make noise-budget` | noise by source at slow_hot at its calibrated word | doc/noise_budget.rst |
 
 ## 3. Tools
 
