@@ -305,12 +305,12 @@ fast_cold  op_fallbacks        0
 =====================================
 
 The whole circuit, with the extracted core, was calibrated at fast_cold by
-``make review-calib`` (2026-12-22). The master decided the words 45, 45, 46
-and 46 and the code 47, and the ripple-band edge was 1.031 MHz, inside the
-specification's 0.95 to 1.05 MHz but 0.001 MHz above the 3 % stretch row.
-Every other calib row was met there: attenuation at 4 MHz 54.8 dB, noise
-64.4 uVrms, DONE 27.1 us, filter power 3.05 mW, window error 0.03 ns and
-control settling 3.70 ns.
+``make review-calib`` (2026-12-22). The master decided the words 45, 44, 46
+and 46 and the code 48, and the ripple-band edge was 1.020 MHz, inside the
+specification's 0.95 to 1.05 MHz and the 3 % stretch row. DONE came at
+27.1 us, attenuation at 4 MHz was 55.2 dB, noise 65.7 uVrms, filter power
+3.05 mW, the window error 0.03 ns, and the controls settled 3.70 ns before
+VINT's reset opened.
 
 .. begin core table
 

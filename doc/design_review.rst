@@ -70,27 +70,27 @@ L9   Filter had no operating point of its own        high     Fewer, longer resi
 
 The calib runs below used the extracted core (capacitance only) and the
 schematics of every other cell. They were made with ``make review-calib``,
-which runs the review configuration's tt variants and fast_cold. The
-reference run is the same bench at tt.
+which runs the review configuration's tt variants and fast_cold, on the same
+tree as the clean-clone CI run whose tt run is the reference.
 
 ============================== ============ ===================== ====== ========= =================================
 Run                            Corner       Words m1 to m4        Code   Edge MHz  Outcome
 ============================== ============ ===================== ====== ========= =================================
-Reference                      tt           31, 31, 31, 31        31     1.0026
-20 fF added on VINT (R3)       tt_vint20f   30, 30, 30, 30        30     1.0156    word moved by 1 LSB (listed miss)
-RECAL at 45 us (R6)            tt_recal     31, 31, 31, 31        31     1.0026    same word, DONE 30.75 us after RECAL
-Master powered from the start  tt_powered   31, 31, 31, 31        31     1.0026    same word as the reference
-Lowest RC (R10)                fast_cold    45, 45, 46, 46        47     1.0310    edge within 5 %
+Reference (CI run)             tt           31, 31, 30, 30        29     1.0290
+20 fF added on VINT (R3)       tt_vint20f   29, 29, 30, 30        31     1.0026    word moved by 2 LSB (listed miss)
+RECAL at 45 us (R6)            tt_recal     31, 31, 30, 30        29     1.0290    same word, DONE 30.75 us after RECAL
+Master powered from the start  tt_powered   31, 31, 30, 30        29     1.0290    same word as the reference
+Lowest RC (R10)                fast_cold    45, 44, 46, 46        48     1.0201    edge within 5 %
 ============================== ============ ===================== ====== ========= =================================
 
 The 20 fF on VINT lowers the first two words by 1.6 units and the last two
 by 0.8 units, and in the final word, (m3 + m4) - (m1 + m2)/2, these shifts
-cancel. The run still moved the word by 1 LSB, because m3 and m4 crossed
-a step where m1 and m2 did not, and each step of m3 and m4 counts twice in
-the final word. On the per-unit schematic, before the layout, the same run
-lowered the words from 16 and 22 to 14 and 21 and left the word at 28. The
-shift of the unquantized word cannot be read from the transistor runs, so
-the case stays listed as missed until the model gives it.
+cancel. The run still moved the word by 2 LSB, because m1 and m2 crossed
+two steps where m3 and m4 crossed none, and the final word's quantization
+error spans about 3 LSB (design review R2). On the per-unit schematic, before
+the layout, the same run left the word unchanged. The shift of the
+unquantized word cannot be read from the transistor runs, so the case stays
+listed as missed until the model gives it.
 
 In the run with the master powered from the start, the master's controls
 and VINT's reset also move during the supply ramp, so its rows

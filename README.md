@@ -27,9 +27,10 @@ is drawn by layout/rct_tunecore.py and every whole-circuit run uses its
 extraction (capacitance only); every other cell is simulated from its
 schematic. The figures below come from one run of .ci/run on a clean clone
 (`make check`, 36 min 12 s on eight cores), which ran `signoff run` on
-signoff/rct_tunecore.toml (SIGNOFF PASS, the lock compared only in the
-project's own tree) and on signoff/rctune.toml (SIGNOFF OPEN, 23 of 31 rows
-met, the 8 open rows being the model and flow rows that are not built). The
+signoff/rct_tunecore.toml (SIGNOFF PASS) and on signoff/rctune.toml
+(SIGNOFF OPEN, 23 of 31 rows met, the 8 open rows being the model and flow
+rows that are not built). The clone had no ../shared beside it, so the lock
+check read not applicable there. The
 corners are tt, slow_cold, slow_hot and fast_hot, and the mismatch samples are
 five fixed-seed samples at tt. Each row is given at its worst corner, and the
 margin is the distance to the nearer limit.
