@@ -256,36 +256,14 @@ wrdata calib_tran.txt v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_
 let lo = 0.1*vsup
 let hi = 0.9*vsup
 let moving = 0*v(clk)
-let moving = moving + (v(xana.xmaster.a0) gt lo)*(v(xana.xmaster.a0) lt hi)
-let moving = moving + (v(xana.xmaster.a1) gt lo)*(v(xana.xmaster.a1) lt hi)
-let moving = moving + (v(xana.xmaster.a2) gt lo)*(v(xana.xmaster.a2) lt hi)
-let moving = moving + (v(xana.xmaster.a3) gt lo)*(v(xana.xmaster.a3) lt hi)
-let moving = moving + (v(xana.xmaster.a4) gt lo)*(v(xana.xmaster.a4) lt hi)
-let moving = moving + (v(xana.xmaster.a5) gt lo)*(v(xana.xmaster.a5) lt hi)
-let moving = moving + (v(xana.xmaster.an0) gt lo)*(v(xana.xmaster.an0) lt hi)
-let moving = moving + (v(xana.xmaster.an1) gt lo)*(v(xana.xmaster.an1) lt hi)
-let moving = moving + (v(xana.xmaster.an2) gt lo)*(v(xana.xmaster.an2) lt hi)
-let moving = moving + (v(xana.xmaster.an3) gt lo)*(v(xana.xmaster.an3) lt hi)
-let moving = moving + (v(xana.xmaster.an4) gt lo)*(v(xana.xmaster.an4) lt hi)
-let moving = moving + (v(xana.xmaster.an5) gt lo)*(v(xana.xmaster.an5) lt hi)
-let moving = moving + (v(xana.xmaster.b0) gt lo)*(v(xana.xmaster.b0) lt hi)
-let moving = moving + (v(xana.xmaster.b1) gt lo)*(v(xana.xmaster.b1) lt hi)
-let moving = moving + (v(xana.xmaster.b2) gt lo)*(v(xana.xmaster.b2) lt hi)
-let moving = moving + (v(xana.xmaster.b3) gt lo)*(v(xana.xmaster.b3) lt hi)
-let moving = moving + (v(xana.xmaster.b4) gt lo)*(v(xana.xmaster.b4) lt hi)
-let moving = moving + (v(xana.xmaster.b5) gt lo)*(v(xana.xmaster.b5) lt hi)
-let moving = moving + (v(xana.xmaster.bn0) gt lo)*(v(xana.xmaster.bn0) lt hi)
-let moving = moving + (v(xana.xmaster.bn1) gt lo)*(v(xana.xmaster.bn1) lt hi)
-let moving = moving + (v(xana.xmaster.bn2) gt lo)*(v(xana.xmaster.bn2) lt hi)
-let moving = moving + (v(xana.xmaster.bn3) gt lo)*(v(xana.xmaster.bn3) lt hi)
-let moving = moving + (v(xana.xmaster.bn4) gt lo)*(v(xana.xmaster.bn4) lt hi)
-let moving = moving + (v(xana.xmaster.bn5) gt lo)*(v(xana.xmaster.bn5) lt hi)
-let moving = moving + (v(xana.xmaster.bf) gt lo)*(v(xana.xmaster.bf) lt hi)
-let moving = moving + (v(xana.xmaster.bfn) gt lo)*(v(xana.xmaster.bfn) lt hi)
-let moving = moving + (v(xana.sw1) gt lo)*(v(xana.sw1) lt hi)
-let moving = moving + (v(xana.xmaster.sw1n) gt lo)*(v(xana.xmaster.sw1n) lt hi)
-let moving = moving + (v(xana.sw2) gt lo)*(v(xana.sw2) lt hi)
-let moving = moving + (v(xana.xmaster.sw2n) gt lo)*(v(xana.xmaster.sw2n) lt hi)
+set controls = ( xana.xmaster.a0 xana.xmaster.a1 xana.xmaster.a2 xana.xmaster.a3 xana.xmaster.a4 xana.xmaster.a5 )
+set controls = ( $controls xana.xmaster.an0 xana.xmaster.an1 xana.xmaster.an2 xana.xmaster.an3 xana.xmaster.an4 xana.xmaster.an5 )
+set controls = ( $controls xana.xmaster.b0 xana.xmaster.b1 xana.xmaster.b2 xana.xmaster.b3 xana.xmaster.b4 xana.xmaster.b5 )
+set controls = ( $controls xana.xmaster.bn0 xana.xmaster.bn1 xana.xmaster.bn2 xana.xmaster.bn3 xana.xmaster.bn4 xana.xmaster.bn5 )
+set controls = ( $controls xana.xmaster.bf xana.xmaster.bfn xana.sw1 xana.xmaster.sw1n xana.sw2 xana.xmaster.sw2n )
+foreach node $controls
+  let moving = moving + (v($node) gt lo)*(v($node) lt hi)
+end
 wrdata calib_ctrl.txt moving v(xana.xmaster.rsti) v(l_pd)
 
 * ---------------------------------------------------------------- static word for .ac and .noise
