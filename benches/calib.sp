@@ -4,6 +4,8 @@ rctune calib: power-up, calibration through the logic, then .ac and .noise
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/rct_ana.spice
+.include $ROOT/spice/rct_tune.spice
+.include $ROOT/spice/rct_clkd.spice
 .include $ROOT/spice/rct_filter.spice
 .include $ROOT/spice/rct_master.spice
 
@@ -70,7 +72,7 @@ ccode2 code2 0 20f
 ccode1 code1 0 20f
 ccode0 code0 0 20f
 cdone  done  0 20f
-cvint_extra xana.xmaster.vint 0 {c_vint_extra}
+cvint_extra xana.xtune.xmaster.vint 0 {c_vint_extra}
 
 * ---------------------------------------------------------------- control logic, Verilator through d_cosim
 .model adc_ctl adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
@@ -174,16 +176,16 @@ set wr_vecnames
 save v(vdda) v(vddt) v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm)
 + v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xana.clkd) i(vdda) i(vddt) v(xana.xmaster.rsti)
-+ v(xana.xmaster.a0) v(xana.xmaster.a1) v(xana.xmaster.a2) v(xana.xmaster.a3)
-+ v(xana.xmaster.a4) v(xana.xmaster.a5) v(xana.xmaster.an0)
-+ v(xana.xmaster.an1) v(xana.xmaster.an2) v(xana.xmaster.an3)
-+ v(xana.xmaster.an4) v(xana.xmaster.an5) v(xana.xmaster.b0)
-+ v(xana.xmaster.b1) v(xana.xmaster.b2) v(xana.xmaster.b3) v(xana.xmaster.b4)
-+ v(xana.xmaster.b5) v(xana.xmaster.bn0) v(xana.xmaster.bn1)
-+ v(xana.xmaster.bn2) v(xana.xmaster.bn3) v(xana.xmaster.bn4)
-+ v(xana.xmaster.bn5) v(xana.xmaster.bf) v(xana.xmaster.bfn) v(xana.sw1)
-+ v(xana.xmaster.sw1n) v(xana.sw2) v(xana.xmaster.sw2n)
++ v(xana.xtune.clkd) i(vdda) i(vddt) v(xana.xtune.xmaster.rsti)
++ v(xana.xtune.xmaster.a0) v(xana.xtune.xmaster.a1) v(xana.xtune.xmaster.a2) v(xana.xtune.xmaster.a3)
++ v(xana.xtune.xmaster.a4) v(xana.xtune.xmaster.a5) v(xana.xtune.xmaster.an0)
++ v(xana.xtune.xmaster.an1) v(xana.xtune.xmaster.an2) v(xana.xtune.xmaster.an3)
++ v(xana.xtune.xmaster.an4) v(xana.xtune.xmaster.an5) v(xana.xtune.xmaster.b0)
++ v(xana.xtune.xmaster.b1) v(xana.xtune.xmaster.b2) v(xana.xtune.xmaster.b3) v(xana.xtune.xmaster.b4)
++ v(xana.xtune.xmaster.b5) v(xana.xtune.xmaster.bn0) v(xana.xtune.xmaster.bn1)
++ v(xana.xtune.xmaster.bn2) v(xana.xtune.xmaster.bn3) v(xana.xtune.xmaster.bn4)
++ v(xana.xtune.xmaster.bn5) v(xana.xtune.xmaster.bf) v(xana.xtune.xmaster.bfn) v(xana.xtune.sw1)
++ v(xana.xtune.xmaster.sw1n) v(xana.xtune.sw2) v(xana.xtune.xmaster.sw2n)
 tran 2n $&tstop 0 20n
 let vsup = v(vdda)[length(v(vdda))-1]
 let vhalf = vsup/2
@@ -196,9 +198,9 @@ let done_us = (t_done - t_rel)*1e6
 * Taken on the cycle after 15.2 us, inside phase 1 at every corner. The
 * window is CLKD's low time, so its error is the rising delay less the falling.
 meas tran t_ck_r when v(clk)=vhalf rise=1 td=15.2u
-meas tran t_cd_r when v(xana.clkd)=vhalf rise=1 td=15.2u
+meas tran t_cd_r when v(xana.xtune.clkd)=vhalf rise=1 td=15.2u
 meas tran t_ck_f when v(clk)=vhalf fall=1 td=15.2u
-meas tran t_cd_f when v(xana.clkd)=vhalf fall=1 td=15.2u
+meas tran t_cd_f when v(xana.xtune.clkd)=vhalf fall=1 td=15.2u
 let clkd_rise_ns = (t_cd_r - t_ck_r)*1e9
 let clkd_fall_ns = (t_cd_f - t_ck_f)*1e9
 let window_err_ns = clkd_rise_ns - clkd_fall_ns
@@ -256,15 +258,15 @@ wrdata calib_tran.txt v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_
 let lo = 0.1*vsup
 let hi = 0.9*vsup
 let moving = 0*v(clk)
-set controls = ( xana.xmaster.a0 xana.xmaster.a1 xana.xmaster.a2 xana.xmaster.a3 xana.xmaster.a4 xana.xmaster.a5 )
-set controls = ( $controls xana.xmaster.an0 xana.xmaster.an1 xana.xmaster.an2 xana.xmaster.an3 xana.xmaster.an4 xana.xmaster.an5 )
-set controls = ( $controls xana.xmaster.b0 xana.xmaster.b1 xana.xmaster.b2 xana.xmaster.b3 xana.xmaster.b4 xana.xmaster.b5 )
-set controls = ( $controls xana.xmaster.bn0 xana.xmaster.bn1 xana.xmaster.bn2 xana.xmaster.bn3 xana.xmaster.bn4 xana.xmaster.bn5 )
-set controls = ( $controls xana.xmaster.bf xana.xmaster.bfn xana.sw1 xana.xmaster.sw1n xana.sw2 xana.xmaster.sw2n )
+set controls = ( xana.xtune.xmaster.a0 xana.xtune.xmaster.a1 xana.xtune.xmaster.a2 xana.xtune.xmaster.a3 xana.xtune.xmaster.a4 xana.xtune.xmaster.a5 )
+set controls = ( $controls xana.xtune.xmaster.an0 xana.xtune.xmaster.an1 xana.xtune.xmaster.an2 xana.xtune.xmaster.an3 xana.xtune.xmaster.an4 xana.xtune.xmaster.an5 )
+set controls = ( $controls xana.xtune.xmaster.b0 xana.xtune.xmaster.b1 xana.xtune.xmaster.b2 xana.xtune.xmaster.b3 xana.xtune.xmaster.b4 xana.xtune.xmaster.b5 )
+set controls = ( $controls xana.xtune.xmaster.bn0 xana.xtune.xmaster.bn1 xana.xtune.xmaster.bn2 xana.xtune.xmaster.bn3 xana.xtune.xmaster.bn4 xana.xtune.xmaster.bn5 )
+set controls = ( $controls xana.xtune.xmaster.bf xana.xtune.xmaster.bfn xana.xtune.sw1 xana.xtune.xmaster.sw1n xana.xtune.sw2 xana.xtune.xmaster.sw2n )
 foreach node $controls
   let moving = moving + (v($node) gt lo)*(v($node) lt hi)
 end
-wrdata calib_ctrl.txt moving v(xana.xmaster.rsti) v(l_pd)
+wrdata calib_ctrl.txt moving v(xana.xtune.xmaster.rsti) v(l_pd)
 
 * ---------------------------------------------------------------- static word for .ac and .noise
 let lv_c5 = b5*vsup
@@ -291,7 +293,7 @@ let flat_on = vector(4)
 let flat_on[1] = vsup
 let flat_on[2] = 1
 let flat_on[3] = vsup
-let flat_off = vector(4)
+let flat_off = 0*vector(4)
 let flat_off[2] = 1
 alter @vdda[pwl] = flat_on
 alter @vddt[pwl] = flat_off

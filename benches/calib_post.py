@@ -49,11 +49,11 @@ def column(table, name):
     raise MeasureError(f"no column {name}")
 
 
-def response(folder):
+def response(folder, name="calib_ac.txt"):
     """A complex vector is written as two columns under one name, real then imaginary."""
-    header, data = read_columns(os.path.join(folder, "calib_ac.txt"))
+    header, data = read_columns(os.path.join(folder, name))
     if len(header) != 3 or header[1] != header[2]:
-        raise MeasureError("calib_ac.txt must hold frequency, real and imaginary parts")
+        raise MeasureError(f"{name} must hold frequency, real and imaginary parts")
     freq = data[:, 0]
     h = data[:, 1] + 1j * data[:, 2]
     if np.any(h == 0):
@@ -81,7 +81,7 @@ def control_settling(folder, vhalf):
     table = read_table(os.path.join(folder, "calib_ctrl.txt"))
     time = list(table.values())[0]
     moving = column(table, "moving") > 0
-    reset = column(table, "v(xana.xmaster.rsti)") > vhalf
+    reset = column(table, "v(xana.xtune.xmaster.rsti)") > vhalf
     running = column(table, "v(l_pd)") < vhalf
     falls = np.nonzero(reset[:-1] & ~reset[1:] & running[1:])[0] + 1
     rises = np.nonzero(~reset[:-1] & reset[1:])[0] + 1

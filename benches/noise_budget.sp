@@ -4,6 +4,8 @@ rctune noise_budget: slave noise by source at a fixed word
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/rct_ana.spice
+.include $ROOT/spice/rct_tune.spice
+.include $ROOT/spice/rct_clkd.spice
 .include $ROOT/spice/rct_filter.spice
 .include $ROOT/spice/rct_master.spice
 

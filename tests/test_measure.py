@@ -230,7 +230,7 @@ def write_controls(folder, windows=24, lead_ns=5.0, late_ns=None, pd_windows=0):
             reset = 1.2 if time < release or time > start + 600e-9 else 0.0
             rows.append((time, moving, reset, pd))
     with open(os.path.join(folder, "calib_ctrl.txt"), "w") as handle:
-        handle.write("time moving v(xana.xmaster.rsti) v(l_pd)\n")
+        handle.write("time moving v(xana.xtune.xmaster.rsti) v(l_pd)\n")
         for row in rows:
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
