@@ -39,6 +39,7 @@ build/layout/%.gds: layout/%.py build/netlist/%.spice
 
 # ---------------------------------------------------------------- logic
 include rtl/rtl.mk
+include flow/flow.mk
 
 # ---------------------------------------------------------------- review runs outside CI
 include benches/review.mk
@@ -62,10 +63,13 @@ signoff: all
 clean:
 	rm -rf build
 
-# ---------------------------------------------------------------- datasheet plot
-# Drawn from the run that `make calib` leaves.
-CALIB_TT := build/signoff/rctune.sim.calib/spec/calib/tt
+# ---------------------------------------------------------------- datasheet plots
+# Drawn from the run that `make calib` leaves, or from the calib folder of a
+# whole sign-off run (CALIB_RUN=build/signoff/rctune/spec/calib).
+CALIB_RUN := build/signoff/rctune.sim.calib/spec/calib
 
 plots:
-	test -f $(CALIB_TT)/calib_ac.txt || { echo "no calib run at tt in $(CALIB_TT)"; exit 1; }
-	$(PYTHON) doc/plot_response.py $(CALIB_TT) doc/response_tt.png
+	test -f $(CALIB_RUN)/tt/calib_ac.txt || { echo "no calib run at tt in $(CALIB_RUN)"; exit 1; }
+	$(PYTHON) doc/plot_response.py $(CALIB_RUN)/tt doc/response_tt.png
+	$(PYTHON) doc/plot_calibration.py $(CALIB_RUN)/tt doc/calibration_tt.png
+	$(PYTHON) doc/plot_corners.py $(CALIB_RUN) doc/response_corners.png

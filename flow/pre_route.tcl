@@ -1,0 +1,6 @@
+# ============================================================================
+# pre_route.tcl  Filler cells ahead of detailed routing
+# ============================================================================
+
+filler_placement $::env(FILL_CELLS)
+check_placement -verbose
