@@ -247,6 +247,17 @@ if bad = 0
   echo "lag_a_mv = $&lag_a_mv"
   echo "lag_b_mv = $&lag_b_mv"
   echo "ronc_error_pct = $&ronc_error_pct"
+  let cal_ff_per_ns = ff_per_s * 1e-9
+  echo "cal_ff_per_ns = $&cal_ff_per_ns"
+
+  * per-code charge times for the model, in a plot of their own
+  setplot new
+  let code = vector(64)
+  let delay_low = {$sweep}.low
+  let delay_high = {$sweep}.high
+  set wr_singlescale
+  set wr_vecnames
+  wrdata core_delay.txt code delay_low delay_high
 end
 .endc
 .end
