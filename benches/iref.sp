@@ -80,8 +80,9 @@ xcmp  cmpr  out  vddr 0 sg13g2_buf_2
 * ---------------------------------------------------------------- DC start
 * At slow_cold Newton, gmin and source stepping fail from zero, with singular
 * matrices inside the R1 units, so the reference nodes start near their
-* values and every node carries a 1 Tohm shunt.
-.option itl1=500 rshunt=1e12
+* values and every node carries a 10 Gohm shunt. With 1 Tohm and R2 of 25
+* units the first point failed at slow_cold.
+.option itl1=500 rshunt=1e10
 .nodeset v(xmaster.vg)={vdd-0.5} v(xmaster.vr1)={vdd/3} v(xmaster.vcomp)={vdd/2}
 .nodeset v(vg)={vdd-0.5} v(vr1c)={vdd/3} v(vr1m)={vdd/3} v(vcomp)={vdd/2}
 .nodeset v(vbn)=0.35 v(vbnr)=0.35

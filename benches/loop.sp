@@ -65,9 +65,10 @@ IJBN 0 outn dc 0 ac 0
 
 * ---------------------------------------------------------------- DC start
 * At slow_cold plain Newton fails from zero, and gmin and source stepping
-* fail too, so the main nodes start at mid-rail. The 1 Tohm shunt on every
-* node keeps the rppd units' inner nodes from a singular matrix.
-.option itl1=500 rshunt=1e12
+* fail too, so the main nodes start at mid-rail. The 10 Gohm shunt on every
+* node keeps the rppd units' inner nodes from a singular matrix; with 1 Tohm
+* the first point still failed at ff, 1.08 V and 85 C.
+.option itl1=500 rshunt=1e10
 .nodeset v(vbn)=0.35 v(vcm)={vdd/2} v(src)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .nodeset v(xap)={vdd/2} v(xan)={vdd/2} v(vgap)={vdd/2} v(vgan)={vdd/2}
 .nodeset v(oap)={vdd/2} v(oan)={vdd/2} v(xbp)={vdd/2} v(xbn)={vdd/2}

@@ -16,14 +16,14 @@ C {ipin.sym} -200 280 0 0 {name=p8 lab=D1}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=D0}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=n=1}
 T {The last pin label (n=1) is the bank scale in units per LSB. It is emitted as a .subckt parameter, so every instance can set its own n.} -200 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF model=cap_cmim w=2.5e-6 l=2.5e-6 m=\{47*n\} spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF model=cap_cmim w=2.5e-6 l=2.5e-6 m=\{44*n\} spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l0_P sig_type=std_logic lab=A}
 C {lab_pin.sym} 0 30 0 1 {name=l0_M sig_type=std_logic lab=B}
-T {fixed 47 units per n} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CQ model=cap_cmim w=1.25e-6 l=1.25e-6 m=\{n\} spiceprefix=X}
+T {fixed 44 units per n} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CQ model=cap_cmim w=1.25e-6 l=1.25e-6 m=\{2*n\} spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l1_P sig_type=std_logic lab=A}
 C {lab_pin.sym} 400 30 0 1 {name=l1_M sig_type=std_logic lab=B}
-T {quarter unit per n, centres the quantization error} 380 50 0 0 0.2 0.2 {}
+T {two quarter units per n, centre the slave on the master over the corners} 380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CD0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=\{1*n\} spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l2_P sig_type=std_logic lab=A}
 C {lab_pin.sym} 800 30 0 1 {name=l2_M sig_type=std_logic lab=NBD0}

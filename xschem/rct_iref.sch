@@ -331,7 +331,7 @@ N 540 1430 540 1410 {lab=NR1_15}
 N 540 1350 540 1330 {lab=NR1_16}
 N 540 1270 540 1250 {lab=NR1_17}
 C {lab_pin.sym} 540 1190 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {18 units, R2/R1 = 26/18} 420 1800 0 0 0.2 0.2 {}
+T {18 units, R2/R1 = 25/18} 420 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 740 900 0 0 {name=R2_1 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 740 980 0 0 {name=R2_2 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 740 1060 0 0 {name=R2_3 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -357,7 +357,6 @@ C {sg13g2_pr/rppd.sym} 840 900 2 0 {name=R2_22 w=1e-6 l=19e-6 model=rppd body=VS
 C {sg13g2_pr/rppd.sym} 940 900 0 0 {name=R2_23 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 940 980 0 0 {name=R2_24 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 940 1060 0 0 {name=R2_25 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 940 1140 0 0 {name=R2_26 w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 740 840 740 870 {lab=VCOMP}
 N 740 930 740 950 {lab=NR2_1}
 N 740 1010 740 1030 {lab=NR2_2}
@@ -387,11 +386,10 @@ N 840 850 940 850 {lab=NR2_22}
 N 940 850 940 870 {lab=NR2_22}
 N 940 930 940 950 {lab=NR2_23}
 N 940 1010 940 1030 {lab=NR2_24}
-N 940 1090 940 1110 {lab=NR2_25}
-C {lab_pin.sym} 940 1170 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1090 0 0 {name=l81 sig_type=std_logic lab=VSS}
 N 740 840 1100 840 {lab=VCOMP}
 N 1100 840 1200 840 {lab=VCOMP}
-T {26 units, 129 kohm at tt, centred on the extracted core} 720 1800 0 0 0.2 0.2 {}
+T {25 units, 124 kohm at tt, centred with the slave over the corners} 720 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CVC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 T {1 pF against comparator kickback} 1060 945 0 0 0.2 0.2 {}
 C {capa.sym} 1200 900 0 0 {name=CWC value=10f m=1}
