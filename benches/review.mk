@@ -16,7 +16,7 @@ CROSS_LOGS := $(CROSS_RUNS:%=$(CROSS_OUT)/%.log)
 
 # ---------------------------------------------------------------- noise budget
 # The word is the one that the whole run calibrates to at slow_hot.
-NOISE_WORD := 18
+NOISE_WORD := 19
 
 noise-budget: netlists
 	signoff sim $(REVIEW) noise_budget --corner slow_hot --at word=$(NOISE_WORD) -j 1 --out $(REVIEW_OUT)/noise_budget
@@ -55,3 +55,13 @@ CROSS_CORE := fast_hot_lowv,fast_cold,slow_lowrc,fast_highrc
 crossings-core: layout
 	signoff sim signoff/review/rct_tunecore.toml core --corner $(CROSS_CORE) -j 4 \
 	  --out $(REVIEW_OUT)/crossings-core
+
+# ---------------------------------------------------------------- cutoff before calibration
+# The slave alone at code 32, at every corner and in the fixed-seed mismatch samples.
+SPREAD_OUT := $(REVIEW_OUT)/spread_code32
+
+.PHONY: spread-code32
+
+spread-code32: netlists
+	signoff sim $(REVIEW) slave_code32 --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 4 --out $(SPREAD_OUT)/corners
+	signoff sim $(REVIEW) slave_code32 --corner tt --samples 5 -j 4 --out $(SPREAD_OUT)/mismatch

@@ -225,3 +225,117 @@ and edited as schematics; no generator is kept for them.
   0.982 (slow_hot) to 1.029 MHz (tt), which is about centred on 1 MHz, so R2
   was left at 26 units. One unit less would lower every edge by about 3.8 %
   and put slow_hot below 0.95 MHz.
+
+8. Model of tuning errors
+=========================
+
+- The master's words were first predicted from the core bench's charge times
+  and the CLKD low time alone. At tt the model gave words 32, 32, 31 and 31
+  and code 30, where the master on transistors (the model bench's tune deck)
+  gave 31, 31, 30, 30 and code 29. The core bench has no comparator on VINT.
+  The comparator's input switches and pair, taken by .ac from zero to VCOMP,
+  add 7.2 fF, and in the whole master at a static word the charge reached
+  VCOMP 5.2 ns later than in the core bench with SW1 low and 2.6 ns later
+  with SW1 high. The master deck (start.sp) now runs the whole master at word
+  0 with both states of SW1, and the model splits the difference into a
+  capacitance on VINT (10 fF at tt, its time scales with 1/I) and a delay of
+  the charge start (under 0.1 ns). With it the model gives the transistors'
+  words at tt.
+- The master deck at word 32 gave no charge time at any corner whose
+  crossing comes after CLKC's rising edge, because the comparator then
+  decides and resets VINT before it reaches VCOMP. Word 0 crosses near 300 ns
+  at every corner.
+- The comparator deck first referred its flip to the VCOMP source, so the
+  kickback's shift of VCOMP counted in the aperture, and it counted again in
+  the master deck, which measures against the VCOMP node. The flip is now
+  referred to the node. The first version of that change also moved the
+  placement of the fine sweeps, which then found no flip at slow_cold and
+  slow_hot. The sweeps are placed against the source as before.
+- At tt the third phase word's crossing lies 0.08 LSB above 30, so an error
+  of 0.5 ns in the model's window would move m3 and m4 together and the code
+  by two. The model's agreement therefore rests on the master deck, which
+  places the charge start and the window in the whole master.
+- The slave's resistor noise with ideal op-amps was checked against ngspice
+  on the same ideal half circuit with plain resistors and capacitors (56.1
+  against 55.9 uVrms for one half at word 29 and 10.8 fF per unit). In the
+  first model bench run, with the cmim unit of 9.78 fF and the rppd unit at
+  each corner, it gave 66.3 uVrms at tt and 81.6 uVrms at slow_hot, where
+  the calib bench's .noise on transistors gave 74.6 and 93.7 uVrms in all
+  and the noise budget run put 89.3 uVrms of the slow_hot figure on the
+  resistors. The ideal-op-amp estimate therefore reads about 9 % low. Its
+  cause was not looked into.
+- The cascode of the redundant leg (MK3A) drawn 0.5/1 where its twins are
+  5/1 lowered I3/I1 by 2.5 % at tt, and was first planted as the fault for
+  the tuning error row. That row is missed without the fault (section 11),
+  so a fault on it would prove nothing, and the planted fault is now a slip
+  in bank B's MSB select, which the agreement row must catch.
+
+9. Logic flow
+=============
+
+- The first run of the flow script stopped with a UTF-8 decode error, because
+  its check for the final database read the binary file as text. It now
+  checks only that the file exists.
+- An infinite slack was refused as an unparsed line rather than as a value
+  that is not finite. Either way the bench failed; the number check itself
+  now refuses it.
+- The output budget of 5 ns after the launching edge binds the setup slack
+  (about 4 ns at both corners), and the hold slack at the fast corner (0.13
+  ns) is on the code registers that hold their value through their enable
+  multiplexer.
+- The flow's ``make lvs`` fails as installed and is not called, and the
+  flow's KLayout DRC is not run, so the logic's GDS has had neither. The
+  flow's figures are its timing after detailed routing and the router's
+  violation count.
+
+10. Crossing runs
+=================
+
+- The loop bench's first operating point (word 0, op-amp A) failed Newton,
+  gmin stepping and source stepping at fast_hot_lowv (ff, 1.08 V, 85 C).
+  Three changes to the bench's DC start were tried at that corner: 100 gmin
+  and source steps (failed), a VBN guess scaled with the supply (converged
+  there, but then failed at slow_hot and slow_lowrc), and a 10 Gohm node
+  shunt in place of 1 Tohm. The last converges at all eight corners, and at
+  the four CI corners its figures are within 0.1 degree and 0.05 MHz of the
+  clean-clone CI run with 1 Tohm, so the bench keeps it.
+
+11. Centring the slave over the corners
+=======================================
+
+- The model bench's first run on the design with R2 of 26 units and a slave
+  fixed part of 47.25 units per n gave tuning errors of 4.27 % at tt,
+  4.03 % at slow_cold, 3.02 % at slow_hot and 4.17 % at fast_hot, against 4 %.
+  It agreed with the transistors within 1.6 %. The master's unquantized word
+  lay 0.8 LSB below the slave's ideal word at tt, 1.5 below at fast_hot, and
+  1.3 and 0.3 above at slow_cold and slow_hot, and the final word's
+  quantization adds up to 1.75 LSB either way. Moving the slave's fixed part
+  alone shifts every corner by about the same number of codes, and R2 alone
+  by the same fraction, so neither can close the spread. R2 scales the
+  master's whole capacitance, fixed part included, while the slave's fixed
+  part adds codes, so together they move the corners differently.
+- The model's study of those changes (``python3 -m model.whatif --r2 26`` on
+  that run's corner files, the slave taken as 1 / (a + b m) fitted to its own
+  simulated words) gave a worst tuning error of 2.90 % for R2 of 25 units
+  with the slave's fixed part 2.75 units per n smaller. R2 is now 25 units
+  (R2/R1 = 25/18) and the slave's fixed part 44.5 units per n (44 units and
+  two quarter units).
+- With the change built, the model bench (four corners, extracted core) gives
+  tuning errors of 2.56 % at tt, 3.10 % at slow_cold, 2.57 % at slow_hot and
+  2.75 % at fast_hot, and agreed with the transistors within 1.07 %
+  (fast_hot, model code 50 against 51) before the comparator deck was moved
+  to the master's VCOMP (below). The calib bench calibrates to codes
+  34, 22, 19 and 51 with edges of 0.999, 0.969, 1.009 and 0.995 MHz, so the
+  3 % stretch row is now missed at slow_cold by 1 kHz where it was met at
+  every corner before (1.029 MHz at tt). The lower VCOMP (25/18 of VREF, 0.56
+  V at tt) also shortened the series switches' Ron C at slow_cold from 3.1 to
+  1.7 ns in the model's figures.
+- With R2 of 25 units the iref bench's first operating point failed at
+  slow_cold (Newton, gmin and source stepping, then the transient operating
+  point stopped on the bias start-up node). The bench's node shunt went from
+  1 Tohm to 10 Gohm, as in the loop bench, and it converges again.
+- The comparator deck first held VCOMP at VDD/2 and ramped VINT to it in
+  500 ns. With R2 of 25 units VCOMP is 25/54 of VDD, and at that level the
+  comparator's aperture moved from -0.13 to -0.01 ns at tt. The deck now uses
+  the master's VCOMP and slope, and the model then gives the transistors'
+  code at fast_hot (51) where it gave 50 before.

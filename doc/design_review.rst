@@ -16,10 +16,10 @@ it. A run marked pending is on the sign-off pending list.
 ==== ============================================== ======== ============================================================ =====================================================
 Ref  Failing case                                   Severity Fix                                                          Test or run
 ==== ============================================== ======== ============================================================ =====================================================
-R1   Unity-gain biquads give 354 to 407 uVrms        high     Biquad A first with a DC gain of 4, lower impedances          calib .noise at every corner (row noise)
-R2   Final-word quantization reaches 2 LSB           high     Quarter-LSB centring in the slave banks                       rtl bench rounding cases, measure tests of the word
-R3   Bank B's net not cancelled, bank A's not copied high     Bank B's net on VINT in every phase, slave copies the unit    whole run on the extracted core; 20 fF on VINT moved the word 31 to 30 (listed miss, section 4)
-R4   S1's resistance gives an uncancelled error      high     Ron C under 1 ns, always-on copy of S1 in bank A's path        core bench plate lag at every corner (section 4)
+R1   Unity-gain biquads give 354 to 407 uVrms        high     Biquad A first with a DC gain of 4, lower impedances          calib .noise at every corner (row noise); model's noise by resistor (datasheet section 7)
+R2   Final-word quantization reaches 2 LSB           high     Quarter-LSB centring in the slave banks                       rtl bench rounding cases, model tests of this alignment and of offsets, model sweep (row tuning_error)
+R3   Bank B's net not cancelled, A's not copied     high     Bank B's net on VINT in every phase, slave copies the unit    whole run on the extracted core; 20 fF on VINT leaves the word at 34 (section 4), the model's unquantized word moves by 0.16 LSB
+R4   S1's resistance gives an uncancelled error      high     Ron C under 1 ns, always-on copy of S1 in bank A's path        core bench plate lag at every corner (section 4), taken by the model as Ron C
 R5   Controls change after the charge has started    medium   CLKD delayed by two inverter-RC stages (7.5 to 13 ns)         own rows control_settle and control_window_moves
 R6   Reference cannot settle in one cycle            high     PD_T released on RST_N, three settling cycles on RECAL        row iref_startup, RECAL and powered-master runs (section 4)
 R7   Slave corner error far above its budget         high     Constant-gm bias on rppd, CODE-driven Miller banks             loop bench, bias bench, calib edge at every corner
@@ -62,41 +62,42 @@ L5   Reference overshoots after power-down           medium   Start-up path of t
 L6   One RC delay skews the integration window       high     Two equal stages, three inverters between them                 own row window_error (0.25 ns) at every corner
 L7   Core DNL read the wrong quantity                high     Row core_dnl takes the time VINT needs to reach VCOMP          core_dnl on the extracted core at every corner
 L8   Resistors of no whole unit                      medium   Every tracking resistor a series-parallel set of one unit     calib edge at every corner
-L9   Filter had no operating point of its own        high     Fewer, longer resistors, mid-rail guesses and a 1 Tohm shunt   op_check on calib, loop, iref and bias logs
+L9   Filter had no operating point of its own       high     Fewer, longer resistors, mid-rail guesses and a 1 Tohm shunt op_check on calib, loop, iref and bias logs
 ==== ============================================== ======== ============================================================ =====================================================
 
 4. Review runs
 ==============
 
 The calib runs below used the extracted core (capacitance only) and the
-schematics of every other cell. They were made with ``make review-calib``,
-which runs the review configuration's tt variants and fast_cold, on the same
-tree as the clean-clone CI run whose tt run is the reference.
+schematics of every other cell, on the design with R2 of 25 units and a slave
+fixed part of 44.5 units per n. The reference is the calib bench's tt run of
+the datasheet's results. The 20 fF run was made with ``signoff sim
+signoff/review/rctune.toml calib --corner tt_vint20f``, and the other three
+together with ``--corner tt_recal,tt_powered,fast_cold`` (2026-12-23).
 
 ============================== ============ ===================== ====== ========= =================================
 Run                            Corner       Words m1 to m4        Code   Edge MHz  Outcome
 ============================== ============ ===================== ====== ========= =================================
-Reference (CI run)             tt           31, 31, 30, 30        29     1.0290
-20 fF added on VINT (R3)       tt_vint20f   29, 29, 30, 30        31     1.0026    word moved by 2 LSB (listed miss)
-RECAL at 45 us (R6)            tt_recal     31, 31, 30, 30        29     1.0290    same word, DONE 30.75 us after RECAL
-Master powered from the start  tt_powered   31, 31, 30, 30        29     1.0290    same word as the reference
-Lowest RC (R10)                fast_cold    45, 44, 46, 46        48     1.0201    edge within 5 %
+Reference                      tt           34, 34, 34, 34        34     0.9991
+20 fF added on VINT (R3)       tt_vint20f   32, 32, 33, 33        34     0.9991    same word as the reference
+RECAL at 45 us (R6)            tt_recal     34, 34, 34, 34        34     0.9991    same word, DONE 30.75 us after RECAL
+Master powered from the start  tt_powered   34, 34, 34, 34        34     0.9991    same word as the reference
+Lowest RC (R10)                fast_cold    48, 48, 50, 50        52     1.0066    edge within 3 %
 ============================== ============ ===================== ====== ========= =================================
 
-The 20 fF on VINT lowers the first two words by 1.6 units and the last two
-by 0.8 units, and in the final word, (m3 + m4) - (m1 + m2)/2, these shifts
-cancel. The run still moved the word by 2 LSB, because m1 and m2 crossed
-two steps where m3 and m4 crossed none, and the final word's quantization
-error spans about 3 LSB (design review R2). On the per-unit schematic, before
-the layout, the same run left the word unchanged. The shift of the
-unquantized word cannot be read from the transistor runs, so the case stays
-listed as missed until the model gives it.
+The 20 fF on VINT lowers the first two words by two codes and the last two
+by one, and in the final word, (m3 + m4) - (m1 + m2)/2, these shifts cancel.
+The model gives the same words for this case, and its unquantized word moves
+by 0.16 LSB. On the design before (R2 of 26 units) the same run moved the
+word from 29 to 31, which the model also gave (words 29, 29, 30, 30) with an
+unquantized shift of 0.075 LSB, so that step was the final word's
+quantization and not an uncancelled parasitic.
 
 In the run with the master powered from the start, the master's controls
 and VINT's reset also move during the supply ramp, so its rows
 control_settle (0.008 ns) and control_window_moves (1) read the ramp, and
 its master_off figure reads the forced power-down line. The RECAL run meets
-both control rows in all 56 charge windows.
+both control rows in every charge window.
 
 A planted 20 fF on bank B's net is the same run as the one on VINT, because
 bank B's series switches sit on VINT in every phase.

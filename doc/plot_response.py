@@ -29,15 +29,13 @@ def ideal_db(freq, edge_hz=1.0e6, gain=4.0, ripple_db=0.5):
     return 20 * np.log10(np.abs(h) / abs(h[0]) * gain)
 
 
-def main():
-    folder, output = sys.argv[1], sys.argv[2]
-    freq, gain_db = response(folder)
-    edge = ripple_edge(freq, gain_db)
-
-    figure, (full, band) = plt.subplots(2, 1, figsize=(6.4, 6.0))
+def draw(curves, title, output, height=6.0):
+    """Full response and passband of each (label, freq, gain_db) beside the ideal."""
+    figure, (full, band) = plt.subplots(2, 1, figsize=(6.4, height))
     for axis in (full, band):
-        axis.semilogx(freq / 1e6, gain_db, label=f"calibrated, schematic (edge {edge / 1e6:.3f} MHz)")
-        axis.semilogx(freq / 1e6, ideal_db(freq), "--", label="ideal, 1.000 MHz")
+        for label, freq, gain_db in curves:
+            axis.semilogx(freq / 1e6, gain_db, linewidth=1.2, label=label)
+        axis.semilogx(freq / 1e6, ideal_db(freq), "k--", linewidth=1.0, label="ideal, 1.000 MHz")
         axis.grid(True, which="both", alpha=0.3)
     full.set_ylim(-60, 20)
     full.set_ylabel("gain (dB)")
@@ -46,9 +44,17 @@ def main():
     band.set_xlim(0.01, 2.0)
     band.set_xlabel("frequency (MHz)")
     band.set_ylabel("passband (dB)")
-    figure.suptitle("rctune response at the latched word, tt")
+    figure.suptitle(title)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
+
+
+def main():
+    folder, output = sys.argv[1], sys.argv[2]
+    freq, gain_db = response(folder)
+    edge = ripple_edge(freq, gain_db)
+    draw([(f"calibrated, extracted core (edge {edge / 1e6:.3f} MHz)", freq, gain_db)],
+         "rctune response at the latched word, tt", output)
 
 
 if __name__ == "__main__":

@@ -25,67 +25,32 @@ Leaf cells are xschem schematics, the upper levels are hand-written SPICE, and
 the logic runs through d_cosim with Verilator. The master core (rct_tunecore)
 is drawn by layout/rct_tunecore.py and every whole-circuit run uses its
 extraction (capacitance only); every other cell is simulated from its
-schematic. The figures below come from one run of .ci/run on a clean clone
-(`make check`, 36 min 12 s on eight cores), which ran `signoff run` on
-signoff/rct_tunecore.toml (SIGNOFF PASS) and on signoff/rctune.toml
-(SIGNOFF OPEN, 23 of 31 rows met, the 8 open rows being the model and flow
-rows that are not built). The clone had no ../shared beside it, so the lock
-check read not applicable there. The
-corners are tt, slow_cold, slow_hot and fast_hot, and the mismatch samples are
-five fixed-seed samples at tt. Each row is given at its worst corner, and the
-margin is the distance to the nearer limit.
+schematic. The Python model (model/) predicts the calibrated word and edge
+from block simulations at each corner, and the logic goes through the kit's
+OpenROAD flow (flow/). doc/datasheet.rst gives every row of the
+specification at its worst corner with its margin, the run that made it and
+whether it comes from the model, the schematic or the extracted core, and
+also the area, the cutoff before and after calibration, the noise, the CLK
+duty-cycle sensitivity and the model's parameters.
 
-| Row | Bench | Limit | Worst | Where | Margin |
-|---|---|---|---|---|---|
-| ripple-band edge | calib | 0.95 to 1.05 MHz | 1.029 MHz (0.982 at slow_hot) | tt | 0.021 MHz |
-| edge, mismatch samples | calib | 0.95 to 1.05 MHz | 1.028 MHz (0.989 to 1.028) | tt sample 2 | 0.022 MHz |
-| attenuation at 4 MHz | calib | 40 dB min | 54.9 dB | tt | 14.9 dB |
-| input-referred noise, 10 kHz to 1 MHz | calib | 150 uVrms max | 93.7 uVrms | slow_hot | 56.3 uVrms |
-| DONE after reset release | calib | 30 us max | 27.95 us | tt | 2.05 us |
-| filter power, master powered down | calib | 3.2 mW max | 2.53 mW | tt only | 0.67 mW |
-| transient tone gain after the ramp (own row) | calib | 11 to 13.5 dB | 12.04 dB | slow_hot | 1.04 dB |
-| output common mode against VCM (own row) | calib | -50 to 50 mV | 17.6 mV | slow_cold | 32.4 mV |
-| CLKD window error (own row) | calib | -0.25 to 0.25 ns | 0.04 ns | fast_hot | 0.21 ns |
-| control settled before VINT's reset opens (own row) | calib | 1 ns min | 3.76 ns | fast_hot | 2.76 ns |
-| control moves inside a charge window (own row) | calib | 0 max | 0 | every corner | 0 |
-| op-amp A unity-gain frequency | loop | 40 MHz min | 63.7 MHz | slow_hot | 23.7 MHz |
-| op-amp B unity-gain frequency | loop | 40 MHz min | 58.8 MHz | slow_hot | 18.8 MHz |
-| op-amp A phase margin in its biquad | loop | 55 deg min | 65.2 deg | fast_hot | 10.2 deg |
-| op-amp B phase margin in its biquad | loop | 55 deg min | 84.4 deg | tt | 29.4 deg |
-| CMFB A phase margin | loop | 45 deg min | 57.3 deg | fast_hot | 12.3 deg |
-| CMFB B phase margin | loop | 45 deg min | 57.0 deg | fast_hot | 12.0 deg |
-| reference loop phase margin | iref | 45 deg min | 68.9 deg | fast_hot | 23.9 deg |
-| reference start-up to 0.1 LSB | iref | 2.0 us max | 1.58 us | slow_hot | 0.42 us |
-| bias start-up | bias | 10 us max | 2.0 us | tt | 8.0 us |
-| core DNL, extracted core (rct_tunecore) | core | 0.25 LSB max | 0.086 LSB | slow_hot | 0.164 LSB |
-| logic bench failures and unknowns after reset | rtl | 0 max | 0 | | 0 |
-| edge within 3 % (stretch) | calib | 0.97 to 1.03 MHz | 1.029 MHz | tt | 0.001 MHz |
-| master off-current (stretch) | calib | 1 uA max | 0.69 uA | fast_hot | 0.31 uA |
+In short, on this tree: the calibrated edge spans 0.969 MHz (slow_cold) to
+1.009 MHz (slow_hot) over the corners, the model's tuning error is at most
+3.10 % against 4 % and it gives the transistors' code at every corner, the
+noise is at most 89.1 uVrms, DONE comes 27.95 us after reset release, and
+the logic meets timing at both flow corners with a 5 % derate. The 3 %
+stretch row for the edge is missed at slow_cold by 1 kHz. The items of
+signoff/pending are printed by `signoff run`; they are listed with their
+reasons and best figures in that file.
 
-The master decides the words 31, 31, 30 and 30 at tt, so the latched code is
-29 (18 at slow_cold and slow_hot, 46 at fast_hot). The calibrated edge spans
-0.982 to 1.029 MHz over the corners, so the spread between corners rather
-than the centring sets the margin. The bias start-up is counted from the
-start of the supply ramp. The calibrated response at tt is plotted against
-the ideal in doc/response_tt.png, drawn by doc/plot_response.py from that CI
-run's tt folder (`make plots` draws it from the run that `make calib`
-leaves).
+The design notes (doc/design_notes.rst) give the failures met on the way,
+doc/design_review.rst the review cases and runs, doc/noise_budget.rst the
+noise by source, and doc/crossings.rst the crossing runs.
 
-The drawn core is 111.1 um by 131.1 um (14,566 um2) and is shown in
-doc/layout_tunecore.png. On its extraction the core bench gives 12.55 fF per
-code at tt, against 11.15 fF on the per-unit schematic, and the master's R2
-and R1 were scaled to 26 and 18 units for it. The design notes give the
-failures met on the way, doc/design_review.rst the review runs (20 fF on VINT,
-RECAL, a master powered from the start, fast_cold), doc/noise_budget.rst the
-noise by source at slow_hot and doc/crossings.rst the crossing runs. The
-model, the logic's OpenROAD flow and the other items in signoff/pending are
-not built or not met yet, and `signoff run` prints them.
-
-One calib run (about 52 us of transient, then .ac and .noise, one thread)
-took 13.4 to 14.0 minutes of wall-clock time in that run with eight runs
-sharing the eight cores, and the ninth (tt sample 5) 12.1 minutes. A calib run
-alone takes about 10.7 CPU minutes at tt. The core bench took about 10 minutes
-for its four corners running at once.
+Run times, one thread each: a calib run takes about 10.7 CPU minutes at tt, a
+model bench run about 19 minutes (8 of them the core bench and 7 the master's
+calibration), and the core bench about 8 minutes. `make check` therefore
+takes about an hour on eight cores, against the 30 minutes aimed for; the
+planted model fault repeats the model bench at every corner.
 
 ## 2. Use
 
@@ -109,12 +74,20 @@ The review runs are kept out of CI and record their results in doc/:
 | `make crossings` | loop, iref, bias and headroom at the crossing corners | doc/crossings.rst |
 | `make crossings-core` | the core bench at the crossing corners | doc/crossings.rst |
 | `make noise-budget` | noise by source at slow_hot at its calibrated word | doc/noise_budget.rst |
+| `make spread-code32` | the slave alone at code 32 at five corners and in five mismatch samples | doc/datasheet.rst |
+| `make plots CALIB_RUN=...` | the datasheet's response and calibration plots from a run's calib folder | doc/*.png |
+
+The model's study of design changes that are not built runs on the corner
+files that the model bench leaves in its run folders:
+
+    python3 -m model.whatif build/signoff/rctune/spec/model/*/model_corner.json
 
 ## 3. Tools
 
 The project needs ngspice with XSPICE and d_cosim, xschem, Verilator, Icarus
-Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT, Python with numpy, scipy,
-pytest and matplotlib, and `signoff`, the sign-off command. Only a last line
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout,
+the IHP SG13G2 kit under PDK_ROOT, Python with numpy, scipy, pytest and
+matplotlib, and `signoff`, the sign-off command. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
