@@ -241,6 +241,14 @@ and edited as schematics; no generator is kept for them.
   capacitance on VINT (10 fF at tt, its time scales with 1/I) and a delay of
   the charge start (under 0.1 ns). With it the model gives the transistors'
   words at tt.
+- In the clean-clone CI run, the planted select fault was not counted as
+  caught: the agreement row failed at tt (33.5 %) and fast_hot (2.1 %), but
+  at slow_cold and slow_hot the master deck's first operating point failed
+  Newton, gmin and source stepping, so those runs gave no value. The fault
+  only moves one gate input, which is at the same level at word 0, so the
+  point was marginal in the unpatched deck as well. The deck now starts
+  VCOMP at its own level (25/54 of VDD) and carries the 10 Gohm node shunt
+  of the iref and loop benches.
 - The master deck at word 32 gave no charge time at any corner whose
   crossing comes after CLKC's rising edge, because the comparator then
   decides and resets VINT before it reaches VCOMP. Word 0 crosses near 300 ns

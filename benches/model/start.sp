@@ -41,9 +41,13 @@ vm0  l_m0  0 {vdd*bit0}
 xbias vdda 0 vbn vcm ibt rct_bias
 xtune vddt 0 ibt clk cmp l_pd l_sw1 l_sw2 l_m5 l_m4 l_m3 l_m2 l_m1 l_m0 rct_tune
 
-.option itl1=500 rshunt=1e12
+* As in the iref bench, the reference nodes start near their values and every
+* node carries a 10 Gohm shunt; with 1 Tohm and a VCOMP guess of VDD/2 the
+* first point failed at slow_cold and slow_hot in a copy of the master whose
+* select logic differed by one gate input.
+.option itl1=500 rshunt=1e10
 .nodeset v(vbn)=0.35 v(vcm)={vdd/2} v(xtune.xmaster.vg)={vdd-0.5}
-.nodeset v(xtune.xmaster.vr1)={vdd/3} v(xtune.xmaster.vcomp)={vdd/2}
+.nodeset v(xtune.xmaster.vr1)={vdd/3} v(xtune.xmaster.vcomp)={vdd*25/54}
 
 .control
 set num_threads=1
