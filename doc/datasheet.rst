@@ -84,8 +84,10 @@ transistor figures are labelled "extracted core". The runs are ``signoff
 sim`` runs of this release's tree at the four corners (calib, loop, iref,
 bias and model benches, and the five calib mismatch samples) and one run of
 the flow bench. The core DNL is the core bench's figure from its runs inside
-the model bench, the deck that signoff/rct_tunecore.toml runs. The
-clean-clone CI run of the same tree repeats them.
+the model bench, the deck that signoff/rct_tunecore.toml runs. One
+clean-clone CI run of the same tree gave the same figure for every row and
+met all 31 rows; its check of the planted faults failed (design notes,
+section 8).
 
 ================================== ===== ================ =========== ============ =========== =====================
 Row                                Bench Limit            Worst       Where        Margin      Source
@@ -249,7 +251,12 @@ slave's response at every word that the model reaches. The tuning error is
 the worst edge error over a sweep of the comparator's offset by +-40 mV and
 of parasitic capacitance on VINT and on bank B's net, each up to 10 % of bank
 B at the calibrated word (14,553 points). The parameters at each corner are
-listed below.
+listed below. They come from the model bench runs of section 4, which the
+clean-clone CI run of that tree repeated figure for figure. The master deck
+then got a 10 Gohm node shunt (design notes, section 8), which moved its
+charge times by 0.13 to 0.48 ns. With those charge times in the same corner
+files the model gives the same words and tuning errors at every corner
+(checked with the model alone, not in a whole bench run).
 
 ============================ ========== ========== ========== ==========
 Parameter                            tt  slow_cold   slow_hot   fast_hot

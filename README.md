@@ -48,9 +48,9 @@ noise by source, and doc/crossings.rst the crossing runs.
 
 Run times, one thread each: a calib run takes about 10.7 CPU minutes at tt, a
 model bench run about 19 minutes (8 of them the core bench and 7 the master's
-calibration), and the core bench about 8 minutes. `make check` therefore
-takes about an hour on eight cores, against the 30 minutes aimed for; the
-planted model fault repeats the model bench at every corner.
+calibration), and the core bench about 8 minutes. One clean-clone run of
+.ci/run took 70.6 minutes on eight cores, against the 30 minutes aimed for;
+the planted model fault repeats the model bench at every corner.
 
 ## 2. Use
 
