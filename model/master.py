@@ -41,16 +41,19 @@ class Master:
     aperture: float = 0.0       # s
     offset: float = 0.0         # V, referred to the unswapped inputs
     bank_b_net_always: bool = True   # bank B's net stays on VINT in phases 1 and 2
-    what_if_bits: int = 0            # banks of another width, for studies only
 
     def __post_init__(self):
+        # Banks of another width than the SAR's 6 bits serve studies only; the
+        # width follows from the table, which must hold a power of two.
         for name in ("bank_a", "bank_b"):
             values = np.asarray(getattr(self, name), dtype=float)
-            if values.shape != (WORDS,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-                if not (self.what_if_bits and values.shape == (1 << self.what_if_bits,)
-                        and np.all(np.isfinite(values)) and np.all(values > 0)):
-                    raise ValueError(f"{name} must hold {WORDS} positive capacitances")
+            width = len(values) if values.ndim == 1 else 0
+            if (width < 2 or width & (width - 1) or not np.all(np.isfinite(values))
+                    or np.any(values <= 0)):
+                raise ValueError(f"{name} must hold {WORDS} positive capacitances")
             object.__setattr__(self, name, values)
+        if len(self.bank_a) != len(self.bank_b):
+            raise ValueError("bank_a and bank_b must hold one capacitance per word each")
         for name in ("i_integrate", "v_compare", "window"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
@@ -90,7 +93,7 @@ class Master:
     # ---------------------------------------------------------------- SAR
     def phase_word(self, sw1, sw2):
         word = 0
-        for bit in reversed(range(self.what_if_bits or WORD_BITS)):
+        for bit in reversed(range(len(self.bank_a).bit_length() - 1)):
             trial = word | (1 << bit)
             if self.decide(trial, sw1, sw2):
                 word = trial

@@ -61,7 +61,7 @@ def half_lsb_master(master):
     step_b = (master.bank_b[-1] - master.bank_b[0]) / (WORDS - 1)
     bank_a[WORDS * 2 - 1] = master.bank_a[-1] + step_a / 2
     bank_b[WORDS * 2 - 1] = master.bank_b[-1] + step_b / 2
-    return master.with_changes(bank_a=bank_a, bank_b=bank_b, what_if_bits=WORD_BITS + 1)
+    return master.with_changes(bank_a=bank_a, bank_b=bank_b)
 
 
 def half_lsb_word(m1, m2, m3, m4):
