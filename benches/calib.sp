@@ -190,28 +190,9 @@ tran 2n $&tstop 0 20n
 let vsup = v(vdda)[length(v(vdda))-1]
 let vhalf = vsup/2
 
-meas tran t_rel when v(rst_n)=vhalf rise=1
+* The post script takes DONE's delay, the CLKD window and the supply figures
+* from calib_tran.txt. DONE's time is still needed here for the latched word.
 meas tran t_done when v(done)=vhalf rise=1
-let done_us = (t_done - t_rel)*1e6
-
-* ---------------------------------------------------------------- CLKD delay and window error
-* Taken on the cycle after 15.2 us, inside phase 1 at every corner. The
-* window is CLKD's low time, so its error is the rising delay less the falling.
-meas tran t_ck_r when v(clk)=vhalf rise=1 td=15.2u
-meas tran t_cd_r when v(xana.xtune.clkd)=vhalf rise=1 td=15.2u
-meas tran t_ck_f when v(clk)=vhalf fall=1 td=15.2u
-meas tran t_cd_f when v(xana.xtune.clkd)=vhalf fall=1 td=15.2u
-let clkd_rise_ns = (t_cd_r - t_ck_r)*1e9
-let clkd_fall_ns = (t_cd_f - t_ck_f)*1e9
-let window_err_ns = clkd_rise_ns - clkd_fall_ns
-
-* ---------------------------------------------------------------- supply currents after DONE
-let t_p0 = t_done + 2u
-let t_p1 = t_done + 6u
-meas tran i_a avg i(vdda) from=t_p0 to=t_p1
-meas tran i_t avg i(vddt) from=t_p0 to=t_p1
-let filter_mw = -i_a*vsup*1e3
-let master_off_ua = -i_t*1e6
 
 * ---------------------------------------------------------------- latched word
 * Comparisons are written gt, since ">" redirects output in ngspice's
@@ -241,16 +222,10 @@ let code_end = 32*(e5 gt vhalf) + 16*(e4 gt vhalf) + 8*(e3 gt vhalf) + 4*(e2 gt 
 meas tran t_done_last when v(done)=vhalf rise=last
 let done_last_us = t_done_last*1e6
 
-echo "done_us = $&done_us"
 echo "code = $&code"
 echo "code_end = $&code_end"
 echo "done_last_us = $&done_last_us"
-echo "clkd_rise_ns = $&clkd_rise_ns"
-echo "clkd_fall_ns = $&clkd_fall_ns"
-echo "window_err_ns = $&window_err_ns"
-echo "filter_mw = $&filter_mw"
-echo "master_off_ua = $&master_off_ua"
-wrdata calib_tran.txt v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd)
+wrdata calib_tran.txt v(clk) v(rst_n) v(done) v(cmp) v(outp) v(outn) v(vcm) v(l_m5) v(l_m4) v(l_m3) v(l_m2) v(l_m1) v(l_m0) v(l_sw1) v(l_sw2) v(l_pd) v(vdda) i(vdda) i(vddt) v(xana.xtune.clkd)
 
 * ---------------------------------------------------------------- control settling
 * A control is moving while it is between 10 and 90 % of the supply. The

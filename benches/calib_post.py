@@ -17,6 +17,8 @@ from measure import (MeasureError, attenuation, check_run_log, final_word, phase
 TONE_HZ = 250e3
 TONE_IN_V = 0.02
 STOP_HZ = 4e6
+CLKD_AFTER = 15.2e-6
+SUPPLY_WINDOW = (2e-6, 6e-6)
 
 
 def read_columns(path):
@@ -75,6 +77,100 @@ def cycle_samples(table, vhalf):
     return samples
 
 
+# ---------------------------------------------------------------- timing and supply
+def waveforms(time, *signals):
+    arrays = [np.asarray(values, dtype=float) for values in (time, *signals)]
+    if any(values.ndim != 1 or values.shape != arrays[0].shape for values in arrays) or arrays[0].size < 2:
+        raise MeasureError("time and signals must be 1-D arrays of one length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise MeasureError("time must be rising")
+    return arrays
+
+
+def half_supply(supply):
+    """Half the supply's last value, the deck's vhalf."""
+    level = 0.5 * float(np.asarray(supply, dtype=float)[-1])
+    if not level > 0:
+        raise MeasureError(f"supply ends at {2 * level} V")
+    return level
+
+
+def crossing(time, values, level, edge, after=0.0):
+    """First crossing of level on a rising or falling edge at or after `after`,
+    interpolated linearly between points as ngspice's meas does."""
+    time, values = waveforms(time, values)
+    if edge == "rise":
+        found = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    elif edge == "fall":
+        found = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    for index in found:
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        at = time[index] + share * (time[index + 1] - time[index])
+        if at >= after:
+            return float(at)
+    raise MeasureError(f"no {edge} through {level:.4g} V after {after * 1e6:.3f} us")
+
+
+def release_and_done(time, supply, reset, done):
+    """Times of the reset's release and of DONE's first rise, through half the supply."""
+    level = half_supply(supply)
+    release = crossing(time, reset, level, "rise")
+    finish = crossing(time, done, level, "rise")
+    if finish <= release:
+        raise MeasureError(f"DONE rises at {finish * 1e6:.3f} us, before the reset's release")
+    return release, finish
+
+
+def clkd_delays(time, supply, clk, clkd, after=CLKD_AFTER):
+    """CLKD's delay after CLK on the first rising and the first falling edge
+    after `after`. The window is CLKD's low time, so its error is the rising
+    delay less the falling."""
+    level = half_supply(supply)
+    rise = crossing(time, clkd, level, "rise", after) - crossing(time, clk, level, "rise", after)
+    fall = crossing(time, clkd, level, "fall", after) - crossing(time, clk, level, "fall", after)
+    return rise, fall
+
+
+def mean_over(time, values, start, stop):
+    """Time average from start to stop, trapezoidal, with both ends interpolated."""
+    time, values = waveforms(time, values)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def delivered_current(time, current, start, stop):
+    """Mean current that a voltage source delivers from start to stop. ngspice's
+    branch current is negative when the source delivers power."""
+    return -mean_over(time, current, start, stop)
+
+
+def timing_and_supply(table):
+    """DONE's delay, the CLKD window and the supplies after DONE, in print units."""
+    time = list(table.values())[0]
+    supply = column(table, "v(vdda)")
+    release, finish = release_and_done(time, supply, column(table, "v(rst_n)"), column(table, "v(done)"))
+    rise, fall = clkd_delays(time, supply, column(table, "v(clk)"), column(table, "v(xana.xtune.clkd)"))
+    start, stop = (finish + offset for offset in SUPPLY_WINDOW)
+    filter_a = delivered_current(time, column(table, "i(vdda)"), start, stop)
+    master_a = delivered_current(time, column(table, "i(vddt)"), start, stop)
+    return {
+        "done_us": (finish - release) * 1e6,
+        "clkd_rise_ns": rise * 1e9,
+        "clkd_fall_ns": fall * 1e9,
+        "window_err_ns": (rise - fall) * 1e9,
+        "filter_mw": filter_a * float(supply[-1]) * 1e3,
+        "master_off_ua": master_a * 1e6,
+    }
+
+
 def control_settling(folder, vhalf):
     """Time from the last control move to each release of VINT's reset while
     the master runs, and the number of charge windows in which a control moves."""
@@ -117,6 +213,9 @@ def main():
     for index, word in enumerate(words, start=1):
         print(f"m{index} = {word}")
     print(f"code_expected = {final_word(*words)}")
+
+    for name, value in timing_and_supply(tran).items():
+        print(f"{name} = {value:.6g}")
 
     window = time >= time[-1] - 8e-6
     diff = column(tran, "v(outp)") - column(tran, "v(outn)")

@@ -14,6 +14,7 @@ runs one deck (a name under benches/model/, or a path such as
 benches/core.sp) in the corner that the SIGNOFF_* variables name.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -82,15 +83,20 @@ def expand(text, env, params):
 
 
 def parse_figures(log_text):
+    """Figures printed as "name = number". A line of that form whose value is
+    not a finite number is a failed measurement, not a line to skip."""
     figures = {}
     for line in log_text.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue
         try:
-            figures[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
-            continue
+            raise DeckError(f"unparsed figure line '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise DeckError(f"figure {match.group(1)} is {match.group(2)}")
+        figures[match.group(1)] = value
     return figures
 
 

@@ -65,6 +65,15 @@ def test_derate_smallest_of_four():
     assert parse_derate(text) == pytest.approx(3.0)
 
 
+@pytest.mark.parametrize("name, smallest", [("applied_early_cell_least.sdc", 3.0),
+                                            ("applied_early_net_least.sdc", 2.0),
+                                            ("applied_joint_early_least.sdc", 4.0)])
+def test_derate_smallest_on_the_early_side(name, smallest):
+    """Fails if the early derates are ignored. The early lines come first in
+    one case and last in the others."""
+    assert parse_derate(case(name)) == pytest.approx(smallest)
+
+
 def test_derate_missing_on_nets():
     with pytest.raises(ReportError, match="net delays"):
         parse_derate(case("applied_cells_only.sdc"))

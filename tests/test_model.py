@@ -212,3 +212,50 @@ def test_slave_noise_scales_with_temperature_and_b_r3_leads():
     assert hot / cold == pytest.approx(((85 + 273.15) / (-20 + 273.15)) ** 0.5, rel=1e-9)
     assert max(shares, key=shares.get) == "B.R3"
     assert sum(shares.values()) == pytest.approx(1.0)
+
+
+# ---------------------------------------------------------------- comparator aperture, both signs
+@pytest.mark.parametrize("name, words, code, continuous", [
+    # 512 ns: 540 + 10 m fF under 853.3 fF gives 31, 1010 + 20 m under 1706.7 fF gives 34
+    ("ramp_aperture_pos", [31, 31, 34, 34], 37, 38.333),
+    # 488 ns: 540 + 10 m fF under 813.3 fF gives 27, 1010 + 20 m under 1626.7 fF gives 30
+    ("ramp_aperture_neg", [27, 27, 30, 30], 33, 34.333),
+])
+def test_aperture_moves_the_comparison_instant(name, words, code, continuous):
+    """A positive aperture decides 12 ns after the 500 ns window, so VINT has
+    risen further and more capacitance is kept. Fails on a flipped sign."""
+    master = model.master_from_corner(corner(name))
+    assert master.phase_words() == words
+    assert master.word() == code
+    assert master.continuous_word() == pytest.approx(continuous, abs=1e-3)
+
+
+# ---------------------------------------------------------------- slave noise, known answer
+def test_slave_noise_of_resistors_at_dc():
+    """With 0.1 aF units every pole lies far above the band, so the MFB
+    sections are resistive. Per half and referred to each section's input,
+    with R1' = R1 + 100 ohm in biquad A:
+
+        R1' (source and R1)  4kT R1'
+        R2                   4kT R1'^2 / R2
+        R3                   4kT R3 (1 + R1' / R2)^2
+
+    biquad B's sum is divided by A's gain R2 / R1' squared, the two halves
+    add, and the density is flat over 10 kHz to 1 MHz. Fails on a lost
+    factor of 2 between the halves or on 8kT."""
+    r_unit, kelvin = 4950.0, 300.15
+    r1a, r2a, r3a = r_unit + 100.0, 4 * r_unit, 2.5 * r_unit
+    r1b, r2b, r3b = 4 / 3 * r_unit, 4 / 3 * r_unit, 6 * r_unit
+
+    def section(r1, r2, r3):
+        return r1 + r1 ** 2 / r2 + r3 * (1 + r1 / r2) ** 2
+
+    ohms = section(r1a, r2a, r3a) + section(r1b, r2b, r3b) / (r2a / r1a) ** 2
+    expected = (2 * 4 * model.noise.BOLTZMANN * kelvin * ohms * (1e6 - 10e3)) ** 0.5
+    assert expected == pytest.approx(33.6094e-6, rel=1e-5)
+
+    total, shares = model.noise.input_noise(29, r_unit, 1e-19, 27.0)
+    assert total == pytest.approx(33.6094e-6, rel=1e-5)
+    assert total == pytest.approx(expected, rel=1e-6)
+    assert shares["source"] == pytest.approx(100.0 / ohms, rel=1e-6)
+    assert shares["A.R3"] == pytest.approx(r3a * (1 + r1a / r2a) ** 2 / ohms, rel=1e-6)

@@ -10,6 +10,8 @@ and no switch lag. The whole master charges exactly as the core does.
     ramp_linear.json    no offset: words 29, 29, 32, 32 and code 35
     ramp_offset_pos.json  +20 mV: words 26, 32, 30, 35 and code 36
     ramp_offset_neg.json  -20 mV: words 32, 26, 35, 30 and code 36
+    ramp_aperture_pos.json  +12 ns: words 31, 31, 34, 34 and code 37
+    ramp_aperture_neg.json  -12 ns: words 27, 27, 30, 30 and code 33
 
 The charge times follow from t = C VCOMP / I, so 1.6667 fF per ns.
 
@@ -34,7 +36,7 @@ I1_UA, V_COMPARE = 1.0, 0.6
 WINDOW_NS = 500.0
 
 
-def ramp(offset_mv):
+def ramp(offset_mv, aperture_ns=0.0):
     ff_per_ns = I1_UA * 1e-6 / V_COMPARE * 1e15 * 1e-9
     low = [(NODE_FF + (FIXED_A + m) * UNIT_FF) / ff_per_ns for m in range(64)]
     high = [(NODE_FF + (FIXED_A + FIXED_B + 2 * m) * UNIT_FF) / (2 * ff_per_ns) for m in range(64)]
@@ -44,7 +46,7 @@ def ramp(offset_mv):
         "core": {"cal_ff_per_ns": ff_per_ns, "delay_low_ns": low, "delay_high_ns": high,
                  "lag_a_mv": 0.0, "lag_b_mv": 0.0},
         "mirror": {"i1_ua": I1_UA, "i13_ua": 2 * I1_UA, "i3_over_i1": 1.0, "vcomp_v": V_COMPARE},
-        "comparator": {"vos_mv": offset_mv, "aperture_ns": 0.0},
+        "comparator": {"vos_mv": offset_mv, "aperture_ns": aperture_ns},
         "master": {"word": 32, "charge_low_ns": low[32], "charge_high_ns": high[32], "window_ns": WINDOW_NS},
         "slave": {"edges_mhz": {"30": 1.030, "35": 0.980, "36": 0.966, "40": 0.915},
                   "r_unit_kohm": 4.95, "c_unit_ff": 9.775},
@@ -60,6 +62,8 @@ def write(name, data):
 def main():
     for name, offset in (("ramp_linear", 0.0), ("ramp_offset_pos", 20.0), ("ramp_offset_neg", -20.0)):
         write(name, ramp(offset))
+    for name, aperture in (("ramp_aperture_pos", 12.0), ("ramp_aperture_neg", -12.0)):
+        write(name, ramp(0.0, aperture))
 
     text = json.dumps(ramp(0.0), indent=1, sort_keys=True)
     with open(os.path.join(HERE, "garbled_truncated.json"), "w") as handle:
