@@ -159,11 +159,9 @@ while j < 64
   let j = j + 1
 end
 
+* core_post.py takes the DNL of both sets from core_delay.txt, which the
+* figures below write.
 let avg_low = (low[63] - low[0]) / 63
-let avg_high = (high[63] - high[0]) / 63
-let dnl_low = vecmax(abs((low[1,63] - low[0,62]) / avg_low - 1))
-let dnl_high = vecmax(abs((high[1,63] - high[0,62]) / avg_high - 1))
-let dnl = max(dnl_low, dnl_high)
 
 * ---------------------------------------------------------------- plate lag at code 63
 * The bit 0 units are the only ones whose plates keep their names through
@@ -232,15 +230,9 @@ if bad = 0
   let lsb_ns = {$sweep}.avg_low * 1e9
   let c_code_ff = {$sweep}.avg_low * ff_per_s
   let c_zero_ff = {$sweep}.low[0] * ff_per_s
-  let dnl_lsb = {$sweep}.dnl
-  let dnl_low_lsb = {$sweep}.dnl_low
-  let dnl_high_lsb = {$sweep}.dnl_high
   let lag_a_mv = {$sweep}.lag_a * 1e3
   let lag_b_mv = {$sweep}.lag_b * 1e3
   let ronc_error_pct = ({$sweep}.lag_b - {$sweep}.lag_a) / (({$sweep}.vc_a + {$sweep}.vc_b) / 2) * 100
-  echo "dnl_lsb = $&dnl_lsb"
-  echo "dnl_low_lsb = $&dnl_low_lsb"
-  echo "dnl_high_lsb = $&dnl_high_lsb"
   echo "lsb_ns = $&lsb_ns"
   echo "c_code_ff = $&c_code_ff"
   echo "c_zero_ff = $&c_zero_ff"

@@ -88,45 +88,29 @@ xcmp  cmpr  out  vddr 0 sg13g2_buf_2
 .nodeset v(vbn)=0.35 v(vbnr)=0.35
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Seventeen digits carry every double unchanged into the post script.
+set numdgt=16
 save v(vdl) v(pd) v(vr1c) v(vr1m) vbrk#branch vsens#branch vi2#branch vddt#branch
 +    v(vcomp) v(xmaster.vcomp)
 
 * ---------------------------------------------------------------- loop gain
+* iref_post.py forms the loop gain from the two injections in iref_ac.txt.
 op
 let vs = v(vdl)
-let vh = v(vdl) / 2
 set vsup = "$&vs"
-set vhalf = "$&vh"
 
 alter @vbrk[acmag] = 1
 ac dec 20 1k 1g
 alter @vbrk[acmag] = 0
 alter @ibrk[acmag] = 1
 ac dec 20 1k 1g
-let tv = -ac1.v(vr1c) / ac1.v(vr1m)
-let ti = ac2.vbrk#branch / ac2.vsens#branch
-let tloop = (tv * ti - 1) / (tv + ti + 2)
-let tmag = db(tloop)
-let tph = 180 / pi * cph(tloop)
-
-* A failed measure keeps the value it had, so each starts from a value that
-* no success can give.
-let loop_dc_db = -999
-let loop_fc_hz = -1
-let phase_fc = 999
-meas ac loop_dc_db find tmag at=1k
-meas ac loop_fc_hz when tmag = 0
-meas ac phase_fc find tph when tmag = 0
-if (loop_dc_db > 20)
-  if (loop_fc_hz > 0)
-    if (phase_fc < 0)
-      let pm = 180 + phase_fc
-      echo "pm_deg = $&pm"
-      echo "loop_dc_db = $&loop_dc_db"
-      echo "loop_fc_hz = $&loop_fc_hz"
-    end
-  end
-end
+let vbrk_vr1c = ac1.v(vr1c)
+let vbrk_vr1m = ac1.v(vr1m)
+let ibrk_vbrk = vbrk#branch
+let ibrk_vsens = vsens#branch
+wrdata iref_ac.txt vbrk_vr1c vbrk_vr1m ibrk_vbrk ibrk_vsens
 
 * ---------------------------------------------------------------- start-up from power-down
 * A source's DC value is also its transient operating point here.
@@ -136,52 +120,6 @@ let i2 = i(vi2)
 let vc = v(vcomp)
 let vm = v(xmaster.vcomp)
 let idd = -i(vddt)
-
-let t_pd = -1
-let i2_final = 0
-let vc_final = 0
-let vm_final = 0
-let idd_off = -1
-let idd_on = -1
-meas tran t_pd when v(pd) = $vhalf fall = 1
-meas tran i2_final avg i2 from=7u to=8u
-meas tran vc_final avg vc from=7u to=8u
-meas tran vm_final avg vm from=7u to=8u
-meas tran idd_off avg idd from=0.5u to=0.9u
-meas tran idd_on avg idd from=7u to=8u
-
-* Both copies count, so a fault in rct_master's own wiring shows too.
-if (i2_final > 0)
-  if (vc_final > 0)
-    if (vm_final > 0)
-      let err = max(abs(i2 / i2_final - 1), abs(vc / vc_final - 1))
-      let err = max(err, abs(vm / vm_final - 1))
-      let t_out = -1
-      let err_end = 1
-      meas tran t_out when err = 1.27e-3 cross = last
-      meas tran err_end max err from=6u to=8u
-      if (err_end < 1.27e-3)
-        if (t_out > t_pd)
-          if (t_pd > 0)
-            let settle = (t_out - t_pd) * 1e6
-            echo "settle_us = $&settle"
-          end
-        end
-      end
-      let i2_ua = i2_final * 1e6
-      echo "i2_ua = $&i2_ua"
-      echo "vcomp_v = $&vc_final"
-      echo "master_vcomp_v = $&vm_final"
-    end
-  end
-end
-if (idd_on > 0)
-  let master_on_ua = idd_on * 1e6
-  echo "master_on_ua = $&master_on_ua"
-end
-if (idd_off > 0)
-  let master_off_ua = idd_off * 1e6
-  echo "master_off_ua = $&master_off_ua"
-end
+wrdata iref_tran.txt v(pd) v(vdl) i2 vc vm idd
 .endc
 .end

@@ -82,23 +82,14 @@ IJBN 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Seventeen digits carry every double unchanged into the post script.
+set numdgt=16
 
 * A failed Newton, gmin and source stepping must stop the run, so ngspice's
 * transient operating point is switched off.
 optran 1 1 1 0 0 0
-
-* ---------------------------------------------------------------- worst figures
-set ugf_a = 1e12
-set ugf_b = 1e12
-set pm_a = 1e3
-set pm_b = 1e3
-set pm_cm_a = 1e3
-set pm_cm_b = 1e3
-set n_dm_a = 0
-set n_dm_b = 0
-set n_cm_a = 0
-set n_cm_b = 0
-set runs = 0
 
 foreach word 0 63
   if $word = 63
@@ -115,10 +106,8 @@ foreach word 0 63
     foreach mode 0 1
       if $mode = 0
         set phase = 180
-        set sign = -1
       else
         set phase = 0
-        set sign = 1
       end
 
       * voltage injection
@@ -132,7 +121,11 @@ foreach word 0 63
         alter vjbn acphase = $phase
       end
       ac dec 40 10k 2g
-      set vplot = $curplot
+      if $mode = 0
+        set dmv = $curplot
+      else
+        set cmv = $curplot
+      end
       alter vjap acmag = 0
       alter vjan acmag = 0
       alter vjbp acmag = 0
@@ -149,89 +142,22 @@ foreach word 0 63
         alter ijbn acphase = $phase
       end
       ac dec 40 10k 2g
-      set iplot = $curplot
+      if $mode = 0
+        set dmi = $curplot
+      else
+        set cmi = $curplot
+      end
       alter ijap acmag = 0
       alter ijan acmag = 0
       alter ijbp acmag = 0
       alter ijbn acmag = 0
-
-      * T = (Tv Ti - 1) / (Tv + Ti + 2)
-      if $stage = 1
-        let vx  = {$vplot}.v(oap) + $sign * {$vplot}.v(oan)
-        let vy  = {$vplot}.v(yap) + $sign * {$vplot}.v(yan)
-        let vin = {$vplot}.v(vgap) - {$vplot}.v(vgan)
-        let iy  = i(vjap) + $sign * i(vjan)
-      else
-        let vx  = {$vplot}.v(outp) + $sign * {$vplot}.v(outn)
-        let vy  = {$vplot}.v(ybp) + $sign * {$vplot}.v(ybn)
-        let vin = {$vplot}.v(vgbp) - {$vplot}.v(vgbn)
-        let iy  = i(vjbp) + $sign * i(vjbn)
-      end
-      let tv = -vy / vx
-      let ti = iy / (1 - iy)
-      let tloop = (tv * ti - 1) / (tv + ti + 2)
-
-      if $mode = 0
-        let tmag = abs(tloop)
-        let tph = cph(tloop) * 180 / pi
-        let tph = tph - 360 * floor((tph[0] + 180) / 360)
-        let last = length(tmag) - 1
-        let crosses = (tmag[0] gt 1) & (tmag[last] lt 1) & (abs(tph[0]) lt 90)
-
-        * A failed measure keeps its old value, so every one starts below zero.
-        let fu = -1
-        let phu = -1e3
-        if crosses
-          meas ac fu when tmag=1 fall=last
-          meas ac phu find tph when tmag=1 fall=last
-        end
-        let pm = 180 + phu
-
-        let amag = abs(vy / vin)
-        let fa = -1
-        if amag[0] gt 1
-          meas ac fa when amag=1 fall=last
-        end
-        let fa_mhz = fa / 1e6
-        echo "word $word op-amp $stage differential: op-amp unity gain $&fa_mhz MHz, loop unity gain $&fu Hz, margin $&pm deg"
-
-        let valid = crosses & (fu gt 0) & (phu gt -360) & (phu lt 360) & (fa gt 0)
-        if valid
-          let n = $runs + 2
-          set runs = "$&n"
-          if $stage = 1
-            let n = $n_dm_a + 1
-            set n_dm_a = "$&n"
-            if fa_mhz lt $ugf_a
-              set ugf_a = "$&fa_mhz"
-            end
-            if pm lt $pm_a
-              set pm_a = "$&pm"
-            end
-          else
-            let n = $n_dm_b + 1
-            set n_dm_b = "$&n"
-            if fa_mhz lt $ugf_b
-              set ugf_b = "$&fa_mhz"
-            end
-            if pm lt $pm_b
-              set pm_b = "$&pm"
-            end
-          end
-        end
-        destroy $iplot
-      else
-        let tport = tloop
-        set cmplot = $iplot
-      end
-      destroy $vplot
     end
 
     * ------------------------------------------------------------ CMFB loop
     * The CMFB loop closes inside the op-amp. Its return ratio at the gate of
-    * the sense pair comes from two runs. The run on the VCM copy gives the
-    * path B = VSENSE / VLD, and a current into VSENSE gives the pair's own
-    * gain A = VLD / VSENSE, so Tg = -A B.
+    * the sense pair comes from two runs, one on the VCM copy and one with a
+    * current into VSENSE. loop_post.py combines it with the common-mode
+    * output break.
     if $stage = 1
       alter vcma acmag = 1
     else
@@ -252,80 +178,55 @@ foreach word 0 63
     alter ivsa acmag = 0
     alter ivsb acmag = 0
 
+    * ------------------------------------------------------------ data
+    * One file for each op-amp and word (loop_a_0.txt to loop_b_63.txt).
+    * The prefix names the run: dmv, dmi, cmv and cmi for the two injections
+    * in each mode, vcm for the VCM copy and sense for VSENSE.
     if $stage = 1
-      let path = {$rplot}.v(xoa.vsense) / {$rplot}.v(xoa.vld)
-      let pair = v(xoa.vld) / v(xoa.vsense)
+      set amp = a
+      let dmv_xp = {$dmv}.v(oap)
+      let dmv_xn = {$dmv}.v(oan)
+      let dmv_yp = {$dmv}.v(yap)
+      let dmv_yn = {$dmv}.v(yan)
+      let dmv_gp = {$dmv}.v(vgap)
+      let dmv_gn = {$dmv}.v(vgan)
+      let dmi_jp = {$dmi}.vjap#branch
+      let dmi_jn = {$dmi}.vjan#branch
+      let cmv_xp = {$cmv}.v(oap)
+      let cmv_xn = {$cmv}.v(oan)
+      let cmv_yp = {$cmv}.v(yap)
+      let cmv_yn = {$cmv}.v(yan)
+      let cmi_jp = {$cmi}.vjap#branch
+      let cmi_jn = {$cmi}.vjan#branch
+      let vcm_vsense = {$rplot}.v(xoa.vsense)
+      let vcm_vld = {$rplot}.v(xoa.vld)
+      let sense_vsense = v(xoa.vsense)
+      let sense_vld = v(xoa.vld)
     else
-      let path = {$rplot}.v(xob.vsense) / {$rplot}.v(xob.vld)
-      let pair = v(xob.vld) / v(xob.vsense)
+      set amp = b
+      let dmv_xp = {$dmv}.v(outp)
+      let dmv_xn = {$dmv}.v(outn)
+      let dmv_yp = {$dmv}.v(ybp)
+      let dmv_yn = {$dmv}.v(ybn)
+      let dmv_gp = {$dmv}.v(vgbp)
+      let dmv_gn = {$dmv}.v(vgbn)
+      let dmi_jp = {$dmi}.vjbp#branch
+      let dmi_jn = {$dmi}.vjbn#branch
+      let cmv_xp = {$cmv}.v(outp)
+      let cmv_xn = {$cmv}.v(outn)
+      let cmv_yp = {$cmv}.v(ybp)
+      let cmv_yn = {$cmv}.v(ybn)
+      let cmi_jp = {$cmi}.vjbp#branch
+      let cmi_jn = {$cmi}.vjbn#branch
+      let vcm_vsense = {$rplot}.v(xob.vsense)
+      let vcm_vld = {$rplot}.v(xob.vld)
+      let sense_vsense = v(xob.vsense)
+      let sense_vld = v(xob.vld)
     end
-    let tgate = -pair * path
-
-    * ------------------------------------------------------------ common mode
-    * The output common mode also returns through the network, the input
-    * pair and its tail, a positive loop that the CMFB must outweigh. Tg
-    * holds it closed and the common-mode output break (Tp) holds the CMFB
-    * closed. With x = Tg (1 + Tp) / (1 - Tg Tp), the whole common-mode loop
-    * is T = x (1 + Tp) + Tp, taken at a node that both loops pass through.
-    let tport = {$cmplot}.tport
-    let cmfb = tgate * (1 + tport) / (1 - tgate * tport)
-    let tloop = cmfb * (1 + tport) + tport
-    let tmag = abs(tloop)
-    let tph = cph(tloop) * 180 / pi
-    let tph = tph - 360 * floor((tph[0] + 180) / 360)
-    let last = length(tmag) - 1
-    let crosses = (tmag[0] gt 1) & (tmag[last] lt 1) & (abs(tph[0]) lt 90)
-    let fu = -1
-    let phu = -1e3
-    if crosses
-      meas ac fu when tmag=1 fall=last
-      meas ac phu find tph when tmag=1 fall=last
-    end
-    let pm = 180 + phu
-    let tpeak = vecmax(abs(tport))
-    echo "word $word op-amp $stage common mode: network loop peak $&tpeak, loop unity gain $&fu Hz, margin $&pm deg"
-
-    let valid = crosses & (fu gt 0) & (phu gt -360) & (phu lt 360)
-    if valid
-      let n = $runs + 4
-      set runs = "$&n"
-      if $stage = 1
-        let n = $n_cm_a + 1
-        set n_cm_a = "$&n"
-        if pm lt $pm_cm_a
-          set pm_cm_a = "$&pm"
-        end
-      else
-        let n = $n_cm_b + 1
-        set n_cm_b = "$&n"
-        if pm lt $pm_cm_b
-          set pm_cm_b = "$&pm"
-        end
-      end
-    end
-    destroy $cmplot
-    destroy $rplot
-    destroy $splot
+    wrdata loop_{$amp}_{$word}.txt dmv_xp dmv_xn dmv_yp dmv_yn dmv_gp dmv_gn dmi_jp dmi_jn
++     cmv_xp cmv_xn cmv_yp cmv_yn cmi_jp cmi_jn vcm_vsense vcm_vld sense_vsense sense_vld
+    destroy $dmv $dmi $cmv $cmi $rplot $splot
   end
-end
-
-* ---------------------------------------------------------------- figures
-* Each figure is the worst over words 0 and 63 and is printed only when
-* every run that it rests on was checked.
-echo "loop: $runs of 24 runs checked"
-if $n_dm_a = 2
-  echo "ugf_a_mhz = $ugf_a"
-  echo "pm_a_deg = $pm_a"
-end
-if $n_dm_b = 2
-  echo "ugf_b_mhz = $ugf_b"
-  echo "pm_b_deg = $pm_b"
-end
-if $n_cm_a = 2
-  echo "pm_cm_a_deg = $pm_cm_a"
-end
-if $n_cm_b = 2
-  echo "pm_cm_b_deg = $pm_cm_b"
 end
 .endc
 .end
