@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout calib check pytest signoff pending clean plots
+.PHONY: all netlists layout calib check pytest signoff clean plots
 
 all: netlists cosim layout
 
@@ -64,12 +64,20 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- datasheet plots
-# Drawn from the run that `make calib` leaves, or from the calib folder of a
-# whole sign-off run (CALIB_RUN=build/signoff/rctune/spec/calib).
-CALIB_RUN := build/signoff/rctune.sim.calib/spec/calib
+# Drawn from the folder that `make calib` leaves, or from the calib folder of
+# a whole sign-off run (CALIB_RUN=build/signoff/rctune/spec/calib). `make calib`
+# runs tt alone, so the corners plot is skipped with a message unless every
+# corner is there.
+CALIB_RUN    := build/signoff/rctune.sim.calib/spec/calib
+PLOT_CORNERS := tt slow_cold slow_hot fast_hot
 
 plots:
 	test -f $(CALIB_RUN)/tt/calib_ac.txt || { echo "no calib run at tt in $(CALIB_RUN)"; exit 1; }
 	$(PYTHON) doc/plot_response.py $(CALIB_RUN)/tt doc/response_tt.png
 	$(PYTHON) doc/plot_calibration.py $(CALIB_RUN)/tt doc/calibration_tt.png
-	$(PYTHON) doc/plot_corners.py $(CALIB_RUN) doc/response_corners.png
+	@if ls $(PLOT_CORNERS:%=$(CALIB_RUN)/%/calib_ac.txt) >/dev/null 2>&1; then \
+	  echo "$(PYTHON) doc/plot_corners.py $(CALIB_RUN) doc/response_corners.png"; \
+	  $(PYTHON) doc/plot_corners.py $(CALIB_RUN) doc/response_corners.png; \
+	else \
+	  echo "doc/response_corners.png kept: $(CALIB_RUN) lacks one of $(PLOT_CORNERS)"; \
+	fi

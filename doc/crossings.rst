@@ -219,19 +219,23 @@ from 1.9 kohm at 0 V to 479 kohm at 0.54 V (VDD/2, the level of VCOMP) and
 233 Mohm at 0.7 V, so Ron C is 5.1 ns at VCOMP and reaches 1 ns at 0.49 V.
 rctune: architecture and budgets (section 3) asks for Ron C under 1 ns for
 every series switch at slow_cold. The likely cause is body effect. With its
-source at 0.54 V the switch's threshold is 0.58 V at ss and -20 C (an
-operating point by hand at that level), so the 1.08 V gate leaves it in weak
-inversion. The first-cut check in that document (an NMOS at W/L = 10
+source at 0.54 V the switch's threshold is 0.58 V at ss and -20 C, so the
+1.08 V gate leaves it in weak inversion. That threshold comes from an
+operating point of the switch at that level, whose run is not recorded in
+the project. The first-cut check in that document (an NMOS at W/L = 10
 conducting 1 uA with about 0.27 V VGS) does not cover a source at mid-rail.
 Since R2 became 25 units VCOMP is 0.50 V at slow_cold (iref bench), and the
 model's Ron C per unit, taken from the core bench's plate lag at that level,
 is 1.7 ns. Both banks see it, and the model, which carries it, gives the
-transistors' code at every corner.
+transistors' code at every corner. The 1 ns asked for is therefore not met
+at slow_cold, and this stays open (design review, case R4).
 
 The op-amp tails keep 31 mV (op-amp A) and 43 mV (op-amp B) above VDSsat at
 slow_cold and 190 mV and 203 mV at fast_cold. At slow_cold the tail of op-amp
-A leaves saturation once the source common mode is about 45 mV below VCM
-(by hand from the same sweep), and it is 39 mV below VDSsat at 100 mV below.
+A leaves saturation once the source common mode is about 45 mV below VCM,
+and it is 39 mV below VDSsat at 100 mV below. The bench prints only the
+second figure (tail_margin_min_mv). The first was read from the same
+sweep's data, and that reading is not recorded in the project.
 The upper pair devices keep at least 167 mV over the sweep at both corners.
 
 The headroom runs printed the following figures.

@@ -86,15 +86,17 @@ bias and model benches, and the five calib mismatch samples) and one run of
 the flow bench. The core DNL is the core bench's figure from its runs inside
 the model bench, the deck that signoff/rct_tunecore.toml runs. One
 clean-clone CI run of the same tree gave the same figure for every row and
-met all 31 rows; its check of the planted faults failed (design notes,
-section 8).
+met all 31 rows. Its check of the planted faults failed (design notes,
+section 8). No run recorded here has checked the planted select fault
+(select_msb_swap) since the master deck got its 10 Gohm node shunt
+(SELECT_FAULT_TBD).
 
 ================================== ===== ================ =========== ============ =========== =====================
 Row                                Bench Limit            Worst       Where        Margin      Source
 ================================== ===== ================ =========== ============ =========== =====================
 ripple-band edge, every corner     calib 0.95 to 1.05 MHz 0.969 MHz   slow_cold    0.019 MHz   extracted core
 ripple-band edge, typical          calib 0.95 to 1.05 MHz 0.999 MHz   tt           0.049 MHz   extracted core
-ripple-band edge, mismatch samples calib 0.95 to 1.05 MHz 1.025 MHz   tt sample 5  0.025 MHz   extracted core
+ripple-band edge, mismatch samples calib 0.95 to 1.05 MHz 1.025 MHz   tt sample 5  0.025 MHz   extracted core, see the note below
 attenuation at 4 MHz               calib 40 dB min        55.56 dB    slow_hot     15.56 dB    extracted core
 input-referred noise               calib 150 uVrms max    89.13 uVrms slow_hot     60.87 uVrms extracted core
 DONE after reset release           calib 30 us max        27.95 us    tt           2.05 us     extracted core
@@ -123,6 +125,12 @@ edge within 3 % (stretch)          calib 0.97 to 1.03 MHz 0.969 MHz   slow_cold 
 master off-current (stretch)       calib 1 uA max         0.69 uA     fast_hot     0.31 uA     extracted core
 ================================== ===== ================ =========== ============ =========== =====================
 
+The mismatch samples overstate the slave's capacitor mismatch. The units of
+a slave bank are m= copies of one instance, so every unit of one bit shares
+one mismatch draw where a drawn bank would have independent units. Separate
+instances (about 15,600 units) were not tried, because of the calib bench's
+run time.
+
 The stretch row for a 3 % edge is missed at slow_cold by 1 kHz; it gates
 nothing. The filter power row holds at tt only; at fast_hot the filter draws
 4.10 mW.
@@ -144,10 +152,16 @@ fast_hot   42, 41, 46, 46   51    0.9948    42, 41, 46, 46   51     0.9948
 
 The master core is drawn (layout/rct_tunecore.py) and the control logic goes
 through the kit's OpenROAD flow. The rest of the macro is not drawn, and its
-area is the devices' own footprint from doc/macro_area.py, which adds each
-MIM capacitor, rppd resistor and MOS device of the netlists on its layout
-pitch without routing. The slave's bank switches can sit under the MIM
-capacitors, so the MOS column of the slave is an upper bound.
+area is an estimate of the devices' own footprint from doc/macro_area.py
+(``python3 doc/macro_area.py --flow-core 16903``, run on this tree). The
+script walks rct_ana down to every MIM capacitor, rppd resistor, MOS device
+and kit standard cell, and places each on its layout pitch without routing.
+A standard cell takes its size from the kit's LEF (sg13g2_stdcell), and a
+device of a model with no footprint stops the script. The slave's bank
+switches can sit under the MIM capacitors, so the MOS column of the slave is
+an upper bound.
+
+The area of each part is listed below.
 
 =============================================== ========== ===========================================
 Part                                              Area um2 Source
@@ -157,8 +171,10 @@ control logic, flow core (131.5 x 128.5 um)         16,903 flow bench, 30 % util
 slave banks, op-amps and resistors                 207,987 device estimate (MIM 155,828, MOS 47,175)
 bias and VCM                                        11,689 device estimate
 master reference                                     6,822 device estimate
-comparator                                              58 device estimate
-whole macro, without routing                       258,025 sum of the above
+delayed clock, rct_clkd                                941 device estimate (kit cells 49)
+comparator                                             136 device estimate (kit cells 78)
+drivers and gates of the upper levels                  633 device estimate, kit cells of rct_ana, rct_tune and rct_master
+whole macro, without routing                       259,676 script's device total (228,207) and the drawn parts
 =============================================== ========== ===========================================
 
 6. Cutoff before and after calibration
@@ -200,12 +216,12 @@ The input-referred noise from 10 kHz to 1 MHz is an estimate from .noise at
 the latched word with the master powered down, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The calib
 bench gives 77.8 to 89.1 uVrms over the corners (89.1 at slow_hot, against
-150). The noise budget run (doc/noise_budget.rst) splits the slow_hot figure
-by source at word 19: the slave's resistors give 90 % of the noise power and
-R3 of biquad B alone 66 %. The model's estimate from the resistors alone,
-with ideal op-amps, is given below beside the calib bench's total. At
-slow_hot it reads 8 % below the resistors' part on transistors (84.8 uVrms in
-the noise budget run).
+150). The noise budget run (rctune noise budget, section 1) splits the
+slow_hot figure by source at word 19: the slave's resistors give 90 % of the
+noise power and R3 of biquad B alone 66 %. The model's estimate from the
+resistors alone, with ideal op-amps, is given below beside the calib bench's
+total. At slow_hot it reads 8 % below the resistors' part on transistors
+(84.8 uVrms in the noise budget run).
 
 ========== ========== ================== ===================== ================
 Corner     Code       Model, resistors   B.R3 share (model)    calib .noise
@@ -220,9 +236,16 @@ fast_hot   51         72.85 uVrms        71.5 %                82.97 uVrms
 ====================
 
 The integration window is CLK's low time, so a duty-cycle error moves the
-tuned capacitance. The model bench shifts the window by 1 % of the period
-each way and gives the unquantized word's shift and the slave's edge change
-for each 1 % of duty above 50 % (a shorter window, a higher edge).
+tuned capacitance. Both figures below are given per 1 % of CLK duty above
+50 %, where CLK's high time is longer and the window shorter, so the word
+falls and the edge rises. The model bench shifts the window by 1 % of the
+period each way and prints the unquantized word's shift
+(duty_word_lsb_per_pct) and the slave's edge change (duty_edge_pct_per_pct).
+The figures are from the model bench runs of section 4. Those runs printed
+the word's shift per 1 % of longer window, and it is given here with its
+sign reversed.
+
+The sensitivity at each corner is listed below.
 
 ========== =================== ======================
 Corner     Word per 1 % duty   Edge per 1 % duty
@@ -244,43 +267,66 @@ balance, the final word with the logic's rounding, and the slave's edge at
 that word. Its parameters come from block simulations at each corner in the
 model bench: the core's charge time at every word with SW1 low and high
 (capacitance per code, node parasitic, bank B's fixed part, plate lag and so
-the series switches' Ron C), the mirror currents with VINT at VCOMP, the
-comparator's offset and aperture on the real ramp, the whole master's charge
-time at word 0 (the comparator's load on VINT and the charge start), and the
-slave's response at every word that the model reaches. The tuning error is
-the worst edge error over a sweep of the comparator's offset by +-40 mV and
-of parasitic capacitance on VINT and on bank B's net, each up to 10 % of bank
-B at the calibrated word (14,553 points). The parameters at each corner are
-listed below. They come from the model bench runs of section 4, which the
+the series switches' Ron C), the mirror currents and the leakage off VINT
+with VINT held at VCOMP, the comparator's offset and aperture on the real
+ramp, the whole master's charge time at word 0 (the comparator's load on
+VINT and the charge start), and the slave's response at every word that the
+model reaches. The tuning error is the worst edge error over a sweep of the
+comparator's offset by +-40 mV and of parasitic capacitance on VINT and on
+bank B's net, each up to 10 % of bank B at the calibrated word (14,553
+points). The parameters at each corner are listed below. Apart from the
+leakage row, they come from the model bench runs of section 4, which the
 clean-clone CI run of that tree repeated figure for figure. The master deck
 then got a 10 Gohm node shunt (design notes, section 8), which moved its
 charge times by 0.13 to 0.48 ns. With those charge times in the same corner
 files the model gives the same words and tuning errors at every corner
 (checked with the model alone, not in a whole bench run).
 
-============================ ========== ========== ========== ==========
-Parameter                            tt  slow_cold   slow_hot   fast_hot
-============================ ========== ========== ========== ==========
-bank A per code, fF               12.55      13.43      13.44      11.61
-bank B per code, fF               11.44      12.33      12.34      10.61
-bank B fixed part, fF             616.7      656.9      657.9      580.7
-node parasitic on VINT, fF        397.0      397.5      399.5      395.6
-I3 / I1                          1.0009     1.0000     1.0012     1.0681
-series switch Ron C, ns           0.198      1.743      0.663      0.074
-comparator offset, mV            -0.030     +0.119     +0.133     -1.166
-comparator aperture, ns          -0.005     +0.061     +0.001     +0.130
-window with start delay, ns      500.08     499.50     499.41     500.52
-sweep codes                    32 to 35   20 to 22   18 to 21   48 to 51
-tuning error, %                    2.56       3.10       2.57       2.75
-============================ ========== ========== ========== ==========
+============================ =========== =========== =========== ===========
+Parameter                             tt   slow_cold    slow_hot    fast_hot
+============================ =========== =========== =========== ===========
+bank A per code, fF                12.55       13.43       13.44       11.61
+bank B per code, fF                11.44       12.33       12.34       10.61
+bank B fixed part, fF              616.7       656.9       657.9       580.7
+node parasitic on VINT, fF         397.0       397.5       399.5       395.6
+I3 / I1 with leakage              1.0009      1.0000      1.0012      1.0681
+leakage off VINT, nA         LEAKAGE_TBD LEAKAGE_TBD LEAKAGE_TBD LEAKAGE_TBD
+series switch Ron C, ns            0.198       1.743       0.663       0.074
+comparator offset, mV             -0.030      +0.119      +0.133      -1.166
+comparator aperture, ns           -0.005      +0.061      +0.001      +0.130
+window with start delay, ns       500.08      499.50      499.41      500.52
+sweep codes                     32 to 35    20 to 22    18 to 21    48 to 51
+tuning error, %                     2.56        3.10        2.57        2.75
+============================ =========== =========== =========== ===========
 
 Bank B's increment per code, taken with SW1 high less bank A's, is 9 % below
 bank A's at every corner. In phases 3 and 4 a bank B unit switches in beside
 bank A units that are already on VINT, so the coupling between their plates
 adds nothing, which would give a difference of this kind; it was not
-separated from other causes. I3 / I1 is taken from the current into VINT with
-VINT held at VCOMP, SW1 high against SW1 low. At fast_hot it reads 1.068; the
-model uses it as measured and gives the transistors' code there.
+separated from other causes.
+
+The series switches' Ron C at slow_cold (1.743 ns) is above the 1 ns that
+the architecture sets for them, and this stays open (design review, case
+R4). The model carries the measured value, so its words still match the
+transistors there.
+
+The row I3 / I1 with leakage is taken by the mirror deck with VINT held at
+VCOMP. I1 is the current into VINT with SW1 low, and I3 the increase with
+SW1 high. This is not the mirror's ratio. It is the ratio of the two mirror
+legs plus the leakage that leaves VINT through the off minimum-length
+switches, which differs between the two states of SW1. At fast_hot a run of
+the mirror deck with device prints, whose run is not recorded in the
+project, gave 1.37626 and 1.37628 uA from the two legs (a ratio of
+1.00001), and 98.6 nA (SW1 low) and 110.2 nA (SW1 high) leaving VINT. I1
+therefore loses 98.6 nA and I3 the further 11.6 nA, and
+(1.37628 - 0.0116) / (1.37626 - 0.0986) gives the 1.068 of the table. The
+11.6 nA that depends on SW1 is not cancelled by the four phases.
+
+The model carries the leakage off VINT as its own term (the row leakage off
+VINT, with SW1 low and high), beside the legs' ratio. Before that term was
+added, the model used the ratio with leakage as measured and gave the
+transistors' code at every corner.
+
 The study of design changes that are not built (``python3 -m model.whatif``)
 is described in the design notes.
 

@@ -7,7 +7,9 @@ rctune design notes
 ====================
 
 Each note gives what was seen, the cause and the fix. Runs are schematic runs
-by hand or through ``signoff sim`` unless stated. The redrawn bias, op-amp and
+unless stated, either through ``signoff sim`` or of ngspice alone on a copy
+of a deck. A run of ngspice alone is not recorded in the project, and its
+figures are kept here only as notes. The redrawn bias, op-amp and
 reference schematics were placed by throw-away drawing scripts and are kept
 and edited as schematics; no generator is kept for them.
 
@@ -38,11 +40,12 @@ and edited as schematics; no generator is kept for them.
   fell in the 7 ns after each CLK edge, where the edge rippled through sixteen
   ``sg13g2_dlygate4sd3`` cells. CLKD now comes from two equal stages of an
   inverter driving 28 kohm and 190 fF. The whole calib at tt then took 6.0 to
-  6.8 CPU minutes by hand, with the first-cut reference cell still in it.
+  6.8 CPU minutes with the first-cut reference cell still in it, in runs of
+  ngspice alone that are not recorded in the project.
 - A first delay of one inverter-RC pair per stage (41.6 kohm) gave a window
   error of 0.11 to 0.22 ns over the corners, because the second RC was driven
   by an inverter whose input was the first RC's slow ramp. Three inverters
-  between the stages hand the second RC a sharp edge, as the first gets, and
+  between the stages give the second RC a sharp edge, as the first gets, and
   the isolated delay then gave 0.06 to 0.09 ns (7.5 ns at fast_hot to 13.3 ns
   at slow_cold).
 - With a largest step of 50 ns the first-cut calib stopped with "Timestep too
@@ -166,10 +169,11 @@ and edited as schematics; no generator is kept for them.
 - The cascode source nodes still swing to about -2.3 V for about 100 ns at
   enable and delay I2 by 0.1 to 0.15 us. The cause is in the tunecore's
   mirror and has not been changed.
-- With bank B's selects held off, VINT's capacitance differs by 0.45 to
+- With bank B's selects held off, VINT's capacitance differed by 0.45 to
   1.01 fF between SW1 low and high (MP3's two steering cascodes, VINT at VDD/2
-  and VDD/6, four corners), against 2.4 fF allowed. This was an AC deck in the
-  designer's scratch folder and is not in CI.
+  and VDD/6, four corners), against 2.4 fF allowed. These figures come from an
+  AC deck that is not committed, and its run is not recorded in the project.
+  No committed bench or CI run measures this difference.
 
 7. Master core
 ==============
@@ -193,8 +197,10 @@ and edited as schematics; no generator is kept for them.
   limit was raised to 30 minutes.
 - The first drawn core, with bank A's 47 fixed units, extracted to 12.01 fF
   per code and 444 fF on VINT beyond the fixed units (capacitance at VINT by a
-  1 MHz AC probe with SW1 low at codes 0 and 63, tt, mirror off). The per-unit
-  schematic had 11.17 fF and 134 fF, the per-bit one 10.83 fF and 104 fF. VINT
+  1 MHz AC probe with SW1 low at codes 0 and 63, tt, mirror off). The probe
+  deck is not committed, and none of its runs in this note is recorded in
+  the project. The same probe gave the per-unit schematic 11.17 fF and
+  134 fF, and the per-bit one 10.83 fF and 104 fF. VINT
   reaches all 220 series switches through a strap across the array, and 290 fF
   of that is wiring (142 fF to VSS, the rest to gate lines, VR1 and VDDT). In
   the first two phases the word is K/c - F_A - Cp/c, where F_A is bank A's
@@ -263,15 +269,16 @@ and edited as schematics; no generator is kept for them.
   of 0.5 ns in the model's window would move m3 and m4 together and the code
   by two. The model's agreement therefore rests on the master deck, which
   places the charge start and the window in the whole master.
-- The slave's resistor noise with ideal op-amps was checked against ngspice
+- The slave's resistor noise with ideal op-amps was compared with ngspice
   on the same ideal half circuit with plain resistors and capacitors (56.1
-  against 55.9 uVrms for one half at word 29 and 10.8 fF per unit). In the
-  first model bench run, with the cmim unit of 9.78 fF and the rppd unit at
-  each corner, it gave 66.3 uVrms at tt and 81.6 uVrms at slow_hot, where
-  the calib bench's .noise on transistors gave 74.6 and 93.7 uVrms in all
-  and the noise budget run put 89.3 uVrms of the slow_hot figure on the
-  resistors. The ideal-op-amp estimate therefore reads about 9 % low. Its
-  cause was not looked into.
+  against 55.9 uVrms for one half at word 29 and 10.8 fF per unit). That
+  ngspice deck is not committed and its run is not recorded in the project.
+  In the first model bench run, with the cmim unit of 9.78 fF and the rppd
+  unit at each corner, it gave 66.3 uVrms at tt and 81.6 uVrms at
+  slow_hot, where the calib bench's .noise on transistors gave 74.6 and
+  93.7 uVrms in all and the noise budget run put 89.3 uVrms of the slow_hot
+  figure on the resistors. The ideal-op-amp estimate therefore reads about
+  9 % low. Its cause was not looked into.
 - The cascode of the redundant leg (MK3A) drawn 0.5/1 where its twins are
   5/1 lowered I3/I1 by 2.5 % at tt, and was first planted as the fault for
   the tuning error row. That row is missed without the fault (section 11),

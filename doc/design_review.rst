@@ -6,11 +6,12 @@
 rctune design review
 =====================
 
-1. Review of the plan
-=====================
+1. Review of the architecture
+=============================
 
-The plan was reviewed before design work by reading and hand or Python
-arithmetic. Each finding is listed below with its fix and the run that covers
+The architecture (rctune: architecture and budgets) was examined before
+design work by reading and by arithmetic, some of it in Python, with no
+simulation. Each finding is listed below with its fix and the run that covers
 it. A run marked pending is on the sign-off pending list.
 
 ==== ============================================== ======== ============================================================ =====================================================
@@ -19,7 +20,10 @@ Ref  Failing case                                   Severity Fix                
 R1   Unity-gain biquads give 354 to 407 uVrms        high     Biquad A first with a DC gain of 4, lower impedances          calib .noise at every corner (row noise); model's noise by resistor (datasheet section 7)
 R2   Final-word quantization reaches 2 LSB           high     Quarter-LSB centring in the slave banks                       rtl bench rounding cases, model tests of this alignment and of offsets, model sweep (row tuning_error)
 R3   Bank B's net not cancelled, A's not copied     high     Bank B's net on VINT in every phase, slave copies the unit    whole run on the extracted core; 20 fF on VINT leaves the word at 34 (section 4), the model's unquantized word moves by 0.16 LSB
-R4   S1's resistance gives an uncancelled error      high     Ron C under 1 ns, always-on copy of S1 in bank A's path        core bench plate lag at every corner (section 4), taken by the model as Ron C
+R4   S1's resistance gives an uncancelled error      high     Ron C under 1 ns, always-on copy of S1 in bank A's path.     core bench plate lag at every corner, taken by the model as Ron C
+                                                              Open. At slow_cold Ron C is 1.743 ns in the model
+                                                              (datasheet, section 9) and 5.1 ns at 0.54 V in the
+                                                              headroom run (crossing runs, section 3).
 R5   Controls change after the charge has started    medium   CLKD delayed by two inverter-RC stages (7.5 to 13 ns)         own rows control_settle and control_window_moves
 R6   Reference cannot settle in one cycle            high     PD_T released on RST_N, three settling cycles on RECAL        row iref_startup, RECAL and powered-master runs (section 4)
 R7   Slave corner error far above its budget         high     Constant-gm bias on rppd, CODE-driven Miller banks             loop bench, bias bench, calib edge at every corner
@@ -28,11 +32,11 @@ R9   Mirror mismatch above its budget                medium   Units of 200 um2 o
 R10  Lowest RC is at fast and cold                   note     Fast and cold is a crossing run                               calib at fast_cold (section 4)
 ==== ============================================== ======== ============================================================ =====================================================
 
-2. Second review of the plan
-============================
+2. Second review of the architecture
+====================================
 
-These cases were found later by reading the plan. The status column gives the
-outcome of the shortest run that shows each case.
+These cases were found later by reading the architecture. The last column
+gives the run that shows each case, or says that none is recorded.
 
 ==== ============================================== ======== ============================================================ =====================================================
 Case Failing case                                   Severity Fix                                                          Test or run
@@ -40,7 +44,8 @@ Case Failing case                                   Severity Fix                
 S1   Filter latches off at power-up                  high     VCM carries no DC load (the driving stage senses it), and     calib rows startup_tone and startup_cm after the ramp
                                                               each op-amp has a common-mode start-up. Without it the
                                                               filter stayed latched at slow_cold (tone gain 0.026)
-S2   MP3's drain capacitance on VINT in two phases   high     MP3 steered by two equal cascodes that stay on their nets     iref designer's steering deck (see design notes)
+S2   MP3's drain capacitance on VINT in two phases   high     MP3 steered by two equal cascodes that stay on their nets     no recorded run. An AC deck that is not committed gave 0.45 to 1.01 fF
+                                                                                                                            against 2.4 fF (design notes, section 6)
 S3   Copied straps do not copy their capacitance     high     Master R2 scaled to the extracted capacitance per code        whole run on the extracted core (design notes, master core)
 S4   Calibration before the bias has settled         high     RST_N held low 10 us after VDDA reaches 1.08 V                calib releases RST_N at exactly that minimum
 ==== ============================================== ======== ============================================================ =====================================================
@@ -101,3 +106,85 @@ both control rows in every charge window.
 
 A planted 20 fF on bank B's net is the same run as the one on VINT, because
 bank B's series switches sit on VINT in every phase.
+
+
+5. Review of the third landing
+==============================
+
+The third landing (commit d001794) was examined with a clean-clone CI run,
+``make calib`` from a clean clone, the calibrated responses against an ideal
+Chebyshev, a DC deck of one bank switch at slow_cold, two-tone IM3 of the
+slave alone at each corner's calibrated word, and a reading of the circuits,
+the measurement code and the documents. None of these runs is recorded in
+the project, and their figures are given below as found. T1 and T6 are in
+progress. T2 to T5 and T7 are open, and no run covers them yet.
+
+Each case is listed below with its severity, its fix and the test or run
+that is to cover it.
+
+==== ============================================== ======== ============================================================ =====================================================
+Case Failing case                                   Severity Fix                                                          Test or run
+==== ============================================== ======== ============================================================ =====================================================
+T1   CI takes 97 min against the 30 aimed for       high     CI brought within 30 minutes with no check dropped (in       the final CI run's recorded time, and ``make bench-time``, which
+                                                             progress)                                                    prints the CPU time of calib and of the model bench
+T2   Bank switches below threshold at slow_cold     high     Switches that conduct over the signal at slow_cold, and a    open, no run yet (the IM3 row at every corner)
+                                                             project row for IM3 at -60 dBc
+T3   Leakage off VINT read as a mirror ratio        medium   The model carries the leakage as its own term (datasheet,    open, no run yet (the model's leakage term at every corner,
+                                                             section 9), and the master's switch lengths trade leakage    and the tuning error)
+                                                             against Ron C
+T4   No input common-mode window at slow_cold       medium   A stated input common-mode window (VCM +-50 mV or wider)     open, no run yet (a recorded run with the source's common
+                                                             held at slow_cold                                            mode 50 mV below and above VCM)
+T5   Ideal sources in four benches                  medium   Kit cells and the real next stages in those benches          open, no run yet (the four benches as changed)
+T6   Measurement code that no test checks           medium   Known-answer tests for each measurement (in progress)        new pytest tests of the measurement code under tests/, each
+                                                                                                                          of which must fail under its planted slip
+T7   Comparator offset beyond the model's sweep,    medium   A comparator offset within +-40 mV at three standard         open, no run yet (recorded mismatch runs of the comparator
+     and the edge's spread at slow_cold                      deviations, and centring that keeps the slow_cold spread     deck with 30 samples or more, and of calib at slow_cold with
+                                                             inside 5 %                                                   10 or more)
+==== ============================================== ======== ============================================================ =====================================================
+
+What was seen in each case is given below.
+
+- T1. The clean-clone CI run took 97 min 10 s. Of this, rct_tunecore took
+  658 s, rctune's rows 2,566 s and its planted faults 2,573 s, because
+  select_msb_swap repeats the 19-minute model bench. A calib run accepts
+  23,757 time points at about 27 ms each.
+- T2. One 1.3u/0.13u sg13_lv NMOS with its gate at 1.08 V and its source at
+  0.54 V has 113 kohm at ss and -20 C (8.1 kohm at tt). The switches of the
+  slave's banks and of the Miller banks sit at that level. Two-tone IM3 at
+  0.25 Vpp differential per tone at the output is -56.1 dBc at slow_cold
+  against -67.6 to -70.6 dBc at the other corners. Op-amp A's unity-gain
+  frequency is 101 MHz at slow_cold against 64 MHz at slow_hot, because part
+  of its Miller bank hangs behind switches of about 200 kohm, so the op-amps'
+  bandwidth stops tracking the tuned RC where the edge is lowest. No row sees
+  this, since every row is taken at rest. The master's series switches of
+  case R4 are the same effect.
+- T3. With VINT held at VCOMP at fast_hot, the two mirror legs deliver
+  1.37626 and 1.37628 uA, and 98.6 nA (SW1 low) and 110.2 nA (SW1 high)
+  leave VINT through off minimum-length switches (datasheet, section 9). The
+  11.6 nA that depends on SW1 is not cancelled by the four phases. It moves
+  the edge by about 1 % at fast_hot, and more as the temperature rises.
+- T4. At slow_cold op-amp A's tail is 31 mV above its saturation voltage and
+  leaves saturation once the source's common mode is 45 mV below VCM
+  (crossing runs, section 3). The port table gives the driving stage no
+  common-mode window.
+- T5. The core bench drives the core's controls from B-sources and a switch
+  element, and both feed core_dnl and the model. The mirror deck holds VINT
+  with a VCVS, which hid the leakage of T3. The loop bench copies VCM with
+  VCVSs, and the bias bench loads the cell with a VCVS.
+- T6. Eight slips planted in copies of the measurement code passed the 69
+  pytest tests of that tree: words sampled after the edge or on rising
+  edges, bit order reversed, delay columns swapped, every parsed figure
+  doubled, the early derate ignored, the aperture's sign reversed, and 8kT
+  in place of 4kT. The model bench's parser also skipped a value that it
+  could not read.
+- T7. A second draw of mismatch samples (16 at tt, 8 at slow_cold) gave
+  phase words m1 and m2 up to 16 LSB apart, a comparator offset of about
+  55 mV and a spread of about 21 mV (about 3 LSB), so the model's +-40 mV
+  covers about two standard deviations. The edge's standard deviation is
+  1.6 % at tt and 1.1 % at slow_cold, where the mean (0.980 MHz) less three
+  deviations is below 0.95 MHz. CI's five samples run at tt only.
+
+The calibrated responses held against an ideal 0.5 dB Chebyshev at the same
+edge. Attenuation at 4 MHz was 55.6 to 56.5 dB against 55.9 to 57.1 dB for
+the ideal, ripple 0.51 to 0.56 dB, and DC gain 11.67 to 11.71 dB against
+12.04 dB, because the 100 ohm rppd source is about 125 ohm with its heads.

@@ -138,7 +138,7 @@ and word 19, and prints both tables:
 The comparison at the other corners, on the earlier design, used the same
 command with ``--corner tt --at word=29``, ``--corner slow_cold --at
 word=18`` and ``--corner fast_hot --at word=46``. The slave is simulated from schematics:
-the xschem netlists of rct_bias, rct_opamp and rct_fbank with the hand-written
-rct_filter.spice and rct_ana.spice. The powered-down master is
+the xschem netlists of rct_bias, rct_opamp and rct_fbank with the SPICE
+netlists rct_filter.spice and rct_ana.spice. The powered-down master is
 rct_master.spice with the netlists of rct_iref and rct_comp and the
 extracted rct_tunecore (capacitance only).

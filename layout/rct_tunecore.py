@@ -175,7 +175,7 @@ rect(dummy, "M5", 3.93, STACK_Y - 0.55, 5.03, STACK_Y + 0.55)
 # through the centre. Bank B's odd fixed unit pairs with its bit 0 unit,
 # and -- marks a spare position, drawn as a dummy. Top row first.
 #
-# Bank A keeps 14 fixed units, where the plan had 47, because VINT's own
+# Bank A keeps 14 fixed units rather than 47, because VINT's own
 # strap across the array (about 0.4 pF) would push the first two phases'
 # word below zero. The final word does not depend on bank A's fixed part.
 #

@@ -21,75 +21,118 @@ slave banks and powers the master down.
 
 ## 1. Results
 
-Leaf cells are xschem schematics, the upper levels are hand-written SPICE, and
+Every row of the specification is listed below at its worst corner, with its
+margin to the nearer limit. The figures are those of the rctune datasheet,
+section 4. The master core is simulated from its extracted
+layout (capacitance only) and every other cell from its schematic, so a
+transistor figure is marked "extracted core" when the run includes the core.
+The runs are `signoff sim` runs of this tree at tt, slow_cold, slow_hot and
+fast_hot (calib, loop, iref, bias and model benches, and calib's five
+fixed-seed mismatch samples at tt) and one run of the flow bench. The core
+DNL comes from the core deck inside the model bench. The rtl rows come from
+the clean-clone CI run of the same tree, which gave the same figure for every
+other row.
+
+| Row | Limit | Worst | Where | Margin | Source | Run |
+|---|---|---|---|---|---|---|
+| ripple-band edge, every corner | 0.95 to 1.05 MHz | 0.969 MHz | slow_cold | 0.019 MHz | extracted core | sim calib, four corners |
+| ripple-band edge, typical | 0.95 to 1.05 MHz | 0.999 MHz | tt | 0.049 MHz | extracted core | sim calib, four corners |
+| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.025 MHz | tt sample 5 | 0.025 MHz | extracted core | sim calib, five samples |
+| attenuation at 4 MHz | 40 dB min | 55.56 dB | slow_hot | 15.56 dB | extracted core | sim calib, four corners |
+| input-referred noise (.noise estimate) | 150 uVrms max | 89.13 uVrms | slow_hot | 60.87 uVrms | extracted core | sim calib, four corners |
+| DONE after reset release | 30 us max | 27.95 us | tt | 2.05 us | extracted core | sim calib, four corners |
+| filter power | 3.2 mW max | 2.53 mW | tt only | 0.67 mW | extracted core | sim calib, four corners |
+| op-amp A unity-gain frequency | 40 MHz min | 63.70 MHz | slow_hot | 23.70 MHz | schematic | sim loop, four corners |
+| op-amp B unity-gain frequency | 40 MHz min | 58.66 MHz | slow_hot | 18.66 MHz | schematic | sim loop, four corners |
+| op-amp A phase margin | 55 deg min | 66.10 deg | fast_hot | 11.10 deg | schematic | sim loop, four corners |
+| op-amp B phase margin | 55 deg min | 85.22 deg | tt | 30.22 deg | schematic | sim loop, four corners |
+| CMFB A phase margin | 45 deg min | 57.27 deg | fast_hot | 12.27 deg | schematic | sim loop, four corners |
+| CMFB B phase margin | 45 deg min | 57.08 deg | fast_hot | 12.08 deg | schematic | sim loop, four corners |
+| reference loop phase margin | 45 deg min | 68.94 deg | fast_hot | 23.94 deg | schematic | sim iref, four corners |
+| reference start-up | 2.0 us max | 1.57 us | slow_hot | 0.43 us | schematic | sim iref, four corners |
+| bias start-up | 10 us max | 2.00 us | tt | 8.00 us | schematic | sim bias, four corners |
+| core DNL (rct_tunecore) | 0.25 LSB max | 0.077 LSB | fast_hot | 0.173 LSB | extracted core | core deck in sim model, four corners |
+| tuning error, model sweep | 4 % max | 3.10 % | slow_cold | 0.90 % | model | sim model, four corners |
+| model against transistors | 2 % max | 0.00 % | every corner | 2.00 % | model, extracted core | sim model, four corners |
+| logic bench failures | 0 max | 0 | | 0 | RTL | clean-clone CI run |
+| unknown outputs after reset | 0 max | 0 | | 0 | RTL | clean-clone CI run |
+| setup slack, slow corner | 0 ns min | 3.81 ns | | 3.81 ns | flow, routed | sim flow |
+| setup slack, fast corner | 0 ns min | 4.38 ns | | 4.38 ns | flow, routed | sim flow |
+| hold slack, slow corner | 0 ns min | 0.381 ns | | 0.381 ns | flow, routed | sim flow |
+| hold slack, fast corner | 0 ns min | 0.133 ns | | 0.133 ns | flow, routed | sim flow |
+| route violations | 0 max | 0 | | 0 | flow, routed | sim flow |
+| derate in the flow's timing | 5 % min | 5 % | | 0 | flow, routed | sim flow |
+| edge within 3 % (stretch) | 0.97 to 1.03 MHz | 0.969 MHz | slow_cold | -0.001 MHz | extracted core | sim calib, four corners |
+| master off-current (stretch) | 1 uA max | 0.69 uA | fast_hot | 0.31 uA | extracted core | sim calib, four corners |
+
+The 3 % stretch row for the edge is missed at slow_cold by 1 kHz, and a
+stretch row gates nothing. The filter power row holds at tt only, and the
+filter draws 4.10 mW at fast_hot. The items of signoff/pending are printed by
+`signoff run`, and that file gives each with its reason and best figure.
+
+Leaf cells are xschem schematics, the upper levels are SPICE netlists, and
 the logic runs through d_cosim with Verilator. The master core (rct_tunecore)
-is drawn by layout/rct_tunecore.py and every whole-circuit run uses its
-extraction (capacitance only); every other cell is simulated from its
-schematic. The Python model (model/) predicts the calibrated word and edge
+is drawn by layout/rct_tunecore.py, and every whole-circuit run uses its
+extraction. The Python model (model/) predicts the calibrated word and edge
 from block simulations at each corner, and the logic goes through the kit's
-OpenROAD flow (flow/). doc/datasheet.rst gives every row of the
-specification at its worst corner with its margin, the run that made it and
-whether it comes from the model, the schematic or the extracted core, and
-also the area, the cutoff before and after calibration, the noise, the CLK
-duty-cycle sensitivity and the model's parameters.
+OpenROAD flow (flow/). The documents are in doc/. The rctune datasheet also
+gives the area, the cutoff before and after calibration, the noise, the CLK
+duty-cycle sensitivity and the model's parameters. The rctune design notes
+give the failures met on the way, and the rctune design review gives the
+review cases with their runs. The rctune noise budget splits the noise by
+source, and rctune crossing runs records the block benches at the crossing
+corners.
 
-In short, on this tree: the calibrated edge spans 0.969 MHz (slow_cold) to
-1.009 MHz (slow_hot) over the corners, the model's tuning error is at most
-3.10 % against 4 % and it gives the transistors' code at every corner, the
-noise is at most 89.1 uVrms, DONE comes 27.95 us after reset release, and
-the logic meets timing at both flow corners with a 5 % derate. The 3 %
-stretch row for the edge is missed at slow_cold by 1 kHz. The items of
-signoff/pending are printed by `signoff run`; they are listed with their
-reasons and best figures in that file.
+One clean-clone run of .ci/run took CI_WALL_TBD minutes of wall time on
+eight cores and CI_CPU_TBD CPU minutes, against the 30 minutes aimed for.
+The planted model fault repeats the model bench at every corner.
 
-The design notes (doc/design_notes.rst) give the failures met on the way,
-doc/design_review.rst the review cases and runs, doc/noise_budget.rst the
-noise by source, and doc/crossings.rst the crossing runs.
+## 2. Tools
 
-Run times, one thread each: a calib run takes about 10.7 CPU minutes at tt, a
-model bench run about 19 minutes (8 of them the core bench and 7 the master's
-calibration), and the core bench about 8 minutes. One clean-clone run of
-.ci/run took 70.6 minutes on eight cores, against the 30 minutes aimed for;
-the planted model fault repeats the model bench at every corner.
+The project needs ngspice with XSPICE and d_cosim, xschem, Verilator, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout,
+the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk, as set in the Makefile),
+Python with numpy, scipy and pytest, matplotlib for `make plots`, and
+`signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
 
-## 2. Use
+## 3. Use
 
 The main job is a calibration at the typical corner, with the extracted
-master core and the schematics of the other cells. It prints the four words
-(m1 to m4), the final word (code), the ripple-band edge (edge_mhz) and DONE's
-time after reset release (done_us):
+master core and the schematics of the other cells. It runs for about
+CALIB_MIN_TBD minutes and prints the four phase words (m1 to m4), the code
+(code_expected), the ripple-band edge (edge_mhz) and DONE's time after reset
+release (done_us) first, then the other figures of the calib bench:
 
     make calib
+
+Its run is left in build/signoff/rctune.sim.calib, and `make plots` then
+redraws the response and calibration plots at tt from it. The corners plot
+needs a whole run's calib folder (`make plots
+CALIB_RUN=build/signoff/rctune/spec/calib`).
 
 The tests build everything from source, run pytest and run `signoff run` on
 each configuration in signoff/:
 
     make check
 
-The review runs are kept out of CI and record their results in doc/:
+The review runs are kept out of CI and record their results in the documents
+listed below.
 
 | Target | Runs | Recorded in |
 |---|---|---|
-| `make review-calib` | calib with 20 fF on VINT, with RECAL, with the master powered from the start, and at fast_cold | doc/design_review.rst |
-| `make crossings` | loop, iref, bias and headroom at the crossing corners | doc/crossings.rst |
-| `make crossings-core` | the core bench at the crossing corners | doc/crossings.rst |
-| `make noise-budget` | noise by source at slow_hot at its calibrated word | doc/noise_budget.rst |
-| `make spread-code32` | the slave alone at code 32 at five corners and in five mismatch samples | doc/datasheet.rst |
-| `make plots CALIB_RUN=...` | the datasheet's response and calibration plots from a run's calib folder | doc/*.png |
+| `make review-calib` | calib with 20 fF on VINT, with RECAL, with the master powered from the start, and at fast_cold | rctune design review, section 4 |
+| `make crossings` | loop, iref, bias and headroom at the crossing corners | rctune crossing runs, sections 2 and 3 |
+| `make crossings-core` | the core bench at the crossing corners | rctune crossing runs, section 4 |
+| `make noise-budget` | noise by source at slow_hot at its calibrated word | rctune noise budget |
+| `make spread-code32` | the slave alone at code 32 at five corners and in five mismatch samples | rctune datasheet, section 6 |
+| `make plots CALIB_RUN=...` | the datasheet's response and calibration plots from a run's calib folder | rctune datasheet, section 11 |
 
 The model's study of design changes that are not built runs on the corner
 files that the model bench leaves in its run folders:
 
     python3 -m model.whatif build/signoff/rctune/spec/model/*/model_corner.json
-
-## 3. Tools
-
-The project needs ngspice with XSPICE and d_cosim, xschem, Verilator, Icarus
-Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout,
-the IHP SG13G2 kit under PDK_ROOT, Python with numpy, scipy, pytest and
-matplotlib, and `signoff`, the sign-off command. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
 
 ## 4. Ports
 
