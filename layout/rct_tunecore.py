@@ -118,41 +118,49 @@ GATE_PAD_X = 3.33
 VINT_RAIL = (2.70, 3.00)                         # Metal2, across each row
 VSS_RAIL  = (0.00, 0.30)                         # Metal1, across each row
 
-core = layout.create_cell("rct_unit_core")
+# The shell is everything of a unit but its two switches. A dummy keeps the
+# shell and leaves the switches out: with every terminal on VSS they carried
+# no current, and as 202 extracted transistors they were a fifth of the
+# devices that every whole-circuit time step evaluates.
+shell = layout.create_cell("rct_unit_shell")
 
 # capacitor and top-plate tab
-place(core, CAPACITOR, 0.83, 0.83)
-rect(core, "TM1", 3.34, STACK_Y - 0.82, 5.11, STACK_Y + 0.82)
-cut(core, "TV1", STACK_X, STACK_Y)
-rect(core, "M5", STACK_X - 0.31, STACK_Y - 0.31, STACK_X + 0.31, STACK_Y + 0.31)
+place(shell, CAPACITOR, 0.83, 0.83)
+rect(shell, "TM1", 3.34, STACK_Y - 0.82, 5.11, STACK_Y + 0.82)
+cut(shell, "TV1", STACK_X, STACK_Y)
+rect(shell, "M5", STACK_X - 0.31, STACK_Y - 0.31, STACK_X + 0.31, STACK_Y + 0.31)
 
 # Bottom plates join into one Metal5 sheet, with a hole that keeps 0.24 um
 # around the X island (M5.e).
-rect(core, "M5", 0, 0, PITCH_X, STACK_Y - 0.55)
-rect(core, "M5", 0, STACK_Y + 0.55, PITCH_X, PITCH_Y)
-rect(core, "M5", 0, 0, 3.93, PITCH_Y)
-rect(core, "M5", 5.03, 0, PITCH_X, PITCH_Y)
+rect(shell, "M5", 0, 0, PITCH_X, STACK_Y - 0.55)
+rect(shell, "M5", 0, STACK_Y + 0.55, PITCH_X, PITCH_Y)
+rect(shell, "M5", 0, 0, 3.93, PITCH_Y)
+rect(shell, "M5", 5.03, 0, PITCH_X, PITCH_Y)
 
 # X strap from the shared diffusion up to the island
-stack(core, STACK_X, STACK_Y, "M1", "M5")
-rect(core, "M1", PAIR_X, PAIR_Y + 0.58, STACK_X + 0.145, PAIR_Y + 0.74)
-rect(core, "M1", STACK_X - 0.145, STACK_Y - 0.145, STACK_X + 0.145, STACK_Y + 0.145)
+stack(shell, STACK_X, STACK_Y, "M1", "M5")
+rect(shell, "M1", PAIR_X, PAIR_Y + 0.58, STACK_X + 0.145, PAIR_Y + 0.74)
+rect(shell, "M1", STACK_X - 0.145, STACK_Y - 0.145, STACK_X + 0.145, STACK_Y + 0.145)
 
-# switch pair on one diffusion, gates horizontal: VSS, ground gate, X, series gate, VINT.
-# The gate contacts sit left of the diffusion, their Metal1 0.22 um from the
+# gate pads of the switch pair, whose gates run horizontally: VSS, ground
+# gate, X, series gate, VINT. The gate contacts sit left of the diffusion, their Metal1 0.22 um from the
 # source and drain strips (M1.b).
-place(core, NMOS_SWITCH, PAIR_X + 0.5, PAIR_Y, rotation=1)
-place(core, NMOS_SWITCH, PAIR_X + 0.5, PAIR_Y + 0.51, rotation=1)
 for gate_y in GATE_Y.values():
-    rect(core, "GatPoly", GATE_PAD_X - 0.15, gate_y - 0.065, PAIR_X - 0.18, gate_y + 0.065)
-    rect(core, "GatPoly", GATE_PAD_X - 0.15, gate_y - 0.15, GATE_PAD_X + 0.15, gate_y + 0.15)
-    rect(core, "Cont", GATE_PAD_X - 0.08, gate_y - 0.08, GATE_PAD_X + 0.08, gate_y + 0.08)
-    rect(core, "M1", GATE_PAD_X - 0.15, gate_y - 0.15, GATE_PAD_X + 0.15, gate_y + 0.15)
+    rect(shell, "GatPoly", GATE_PAD_X - 0.15, gate_y - 0.065, PAIR_X - 0.18, gate_y + 0.065)
+    rect(shell, "GatPoly", GATE_PAD_X - 0.15, gate_y - 0.15, GATE_PAD_X + 0.15, gate_y + 0.15)
+    rect(shell, "Cont", GATE_PAD_X - 0.08, gate_y - 0.08, GATE_PAD_X + 0.08, gate_y + 0.08)
+    rect(shell, "M1", GATE_PAD_X - 0.15, gate_y - 0.15, GATE_PAD_X + 0.15, gate_y + 0.15)
 
 # VINT contact pad, and the ground side down to the tie and the VSS rail
-rect(core, "M1", PAIR_X, PAIR_Y + 1.09, PAIR_X + 0.5, VINT_RAIL[1])
-place(core, SUB_TIE, 3.56, 0.15)
-rect(core, "M1", PAIR_X, 0.84, PAIR_X + 0.5, PAIR_Y + 0.23)
+rect(shell, "M1", PAIR_X, PAIR_Y + 1.09, PAIR_X + 0.5, VINT_RAIL[1])
+place(shell, SUB_TIE, 3.56, 0.15)
+rect(shell, "M1", PAIR_X, 0.84, PAIR_X + 0.5, PAIR_Y + 0.23)
+
+# switch pair on one diffusion
+core = layout.create_cell("rct_unit_core")
+place(core, shell, 0, 0)
+place(core, NMOS_SWITCH, PAIR_X + 0.5, PAIR_Y, rotation=1)
+place(core, NMOS_SWITCH, PAIR_X + 0.5, PAIR_Y + 0.51, rotation=1)
 
 unit = layout.create_cell("rct_unit")
 place(unit, core, 0, 0)
@@ -163,7 +171,7 @@ for gate_y in GATE_Y.values():
 # A dummy ties every terminal to VSS and closes the hole in the Metal5
 # sheet, which grounds the sheet through the dummy's own strap.
 dummy = layout.create_cell("rct_unit_dummy")
-place(dummy, core, 0, 0)
+place(dummy, shell, 0, 0)
 rect(dummy, "M1", GATE_PAD_X - 0.15, 0.84, PAIR_X + 0.5, VINT_RAIL[1])
 rect(dummy, "M1", PAIR_X + 0.5, STACK_Y - 0.145, STACK_X + 0.145, STACK_Y + 0.145)
 rect(dummy, "M5", 3.93, STACK_Y - 0.55, 5.03, STACK_Y + 0.55)
