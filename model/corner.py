@@ -6,7 +6,9 @@
     core        charge time to VCOMP at every word, SW1 low and high; the
                 capacitance that one nanosecond of charge time stands for;
                 the plate lag behind each bank's series switch at word 63
-    mirror      I1 and I1 + I3 with VINT at VCOMP, and VCOMP
+    mirror      the net current into VINT held at VCOMP, SW1 low and high;
+                the leakage off VINT at the same level in each state with
+                the mirror off; and VCOMP
     comparator  offset and aperture at the real ramp
     master      the charge time in the whole master at one static word, SW1
                 low and high, and the window (the clock's low time at the
@@ -30,7 +32,7 @@ BANK_A_FIXED_UNITS = 14
 
 SECTIONS = {
     "core": ("cal_ff_per_ns", "delay_low_ns", "delay_high_ns", "lag_a_mv", "lag_b_mv"),
-    "mirror": ("i1_ua", "i13_ua", "i3_over_i1", "vcomp_v"),
+    "mirror": ("i1_ua", "i13_ua", "leak_low_na", "leak_high_na", "vcomp_v"),
     "comparator": ("vos_mv", "aperture_ns"),
     "master": ("word", "charge_low_ns", "charge_high_ns", "window_ns"),
     "slave": ("edges_mhz", "r_unit_kohm", "c_unit_ff"),
@@ -100,24 +102,45 @@ def check_corner(data, path="corner file"):
             raise CornerFileError(f"{path}: slave edge at {word} is not positive")
     if data["core"]["cal_ff_per_ns"] <= 0 or data["mirror"]["vcomp_v"] <= 0 or data["master"]["window_ns"] <= 0:
         raise CornerFileError(f"{path}: calibration, VCOMP and window must be positive")
+    leg_1, leg_3 = mirror_legs(data["mirror"])
+    if leg_1 <= 0 or leg_3 <= 0:
+        raise CornerFileError(f"{path}: mirror legs of {leg_1 * 1e6:g} and {leg_3 * 1e6:g} uA "
+                              "are not both positive")
     word = data["master"]["word"]
     if not (float(word).is_integer() and 0 <= word < WORDS):
         raise CornerFileError(f"{path}: master word {word!r} is not a 6-bit integer")
 
 
 # ---------------------------------------------------------------- parameters
+def mirror_legs(mirror):
+    """I1's and I3's leg currents in A: the net currents with the leakage added back."""
+    leg_1 = mirror["i1_ua"] * 1e-6 + mirror["leak_low_na"] * 1e-9
+    leg_3 = (mirror["i13_ua"] * 1e-6 + mirror["leak_high_na"] * 1e-9) - leg_1
+    return leg_1, leg_3
+
+
 def master_from_corner(data, iterations=4):
     """The master's parameters from one corner's block figures.
 
     Charging through Ron C, the time to reach VCOMP is t = C / k - lag, with
     k = I / VCOMP and lag = (RonC_a C_A + RonC_b C_B) / C, so the capacitance
     on VINT is found by a few rounds of C = k (t + lag).
+
+    The core bench's calibration gives the net current with SW1 low. The
+    mirror deck's leakage is added back to it for I1's leg, and the net
+    current with SW1 high follows from the legs' ratio less that state's
+    leakage.
     """
     core, mirror = data["core"], data["mirror"]
-    k_low = core["cal_ff_per_ns"] * 1e-6                  # F/s
-    ratio = mirror["i3_over_i1"]
-    k_high = k_low * (1.0 + ratio)
     v_compare = mirror["vcomp_v"]
+    leakage_low = mirror["leak_low_na"] * 1e-9
+    leakage_high = mirror["leak_high_na"] * 1e-9
+    leg_1, leg_3 = mirror_legs(mirror)
+    ratio = leg_3 / leg_1
+
+    k_low = core["cal_ff_per_ns"] * 1e-6                  # F/s
+    i_integrate = k_low * v_compare + leakage_low
+    k_high = (i_integrate * (1.0 + ratio) - leakage_high) / v_compare
     t_low = np.array(core["delay_low_ns"]) * 1e-9
     t_high = np.array(core["delay_high_ns"]) * 1e-9
 
@@ -156,11 +179,12 @@ def master_from_corner(data, iterations=4):
     # Bank B's net sits on VINT in every phase, so the charge times cannot
     # tell it from the node's own parasitic: it is counted in node.
     return Master(bank_a=bank_a, bank_b=bank_b, node=node + extra, bank_b_net=0.0,
-                  i_integrate=k_low * v_compare, mirror_ratio=ratio, v_compare=v_compare,
+                  i_integrate=i_integrate, mirror_ratio=ratio, v_compare=v_compare,
                   window=master["window_ns"] * 1e-9 - delay,
                   ron_c_a=ron_c_a, ron_c_b=ron_c_b,
                   aperture=data["comparator"]["aperture_ns"] * 1e-9,
-                  offset=data["comparator"]["vos_mv"] * 1e-3)
+                  offset=data["comparator"]["vos_mv"] * 1e-3,
+                  leakage_low=leakage_low, leakage_high=leakage_high)
 
 
 def slave_from_corner(data):

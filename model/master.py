@@ -11,10 +11,13 @@ plate lags VINT by the unit's share of the current times Ron, and
     VINT(t) = I / C(m) * (t + RonC_a C_A(m) / C(m) + RonC_b C_B(m) / C(m))
 
 where C(m) is everything on VINT at word m: the node's own parasitic, bank
-B's net, bank A at m and, in phases 3 and 4, bank B at m, and I is I1, or
-I1 + I3 in phases 3 and 4. The comparator's offset adds to VCOMP in phases 1
-and 3 and subtracts in phases 2 and 4, whose inputs are swapped. The
-aperture moves the instant of comparison.
+B's net, bank A at m and, in phases 3 and 4, bank B at m. I is the net
+current into VINT, which is I1's leg less the leakage off VINT with SW1 low,
+or the legs I1 + I3 less the leakage with SW1 high in phases 3 and 4.
+Because the leakage does not scale with the legs, the four phases do not
+cancel it. The comparator's offset adds to VCOMP in phases 1 and 3 and
+subtracts in phases 2 and 4, whose inputs are swapped. The aperture moves
+the instant of comparison.
 """
 
 from dataclasses import dataclass, replace
@@ -32,8 +35,8 @@ class Master:
     bank_b: np.ndarray          # F, bank B against the word, fixed units included
     node: float                 # F, VINT's own parasitic with bank A's fixed units excluded
     bank_b_net: float           # F, bank B's net (strap and off switches)
-    i_integrate: float          # A, I1
-    mirror_ratio: float         # I3 / I1
+    i_integrate: float          # A, I1's leg
+    mirror_ratio: float         # I3 / I1, of the legs
     v_compare: float            # V
     window: float               # s, CLKD low time
     ron_c_a: float = 0.0        # s, series switch Ron C of a bank A unit
@@ -41,6 +44,8 @@ class Master:
     aperture: float = 0.0       # s
     offset: float = 0.0         # V, referred to the unswapped inputs
     bank_b_net_always: bool = True   # bank B's net stays on VINT in phases 1 and 2
+    leakage_low: float = 0.0    # A, leaving VINT with SW1 low
+    leakage_high: float = 0.0   # A, leaving VINT with SW1 high
 
     def __post_init__(self):
         # Banks of another width than the SAR's 6 bits serve studies only; the
@@ -59,6 +64,11 @@ class Master:
                 raise ValueError(f"{name} must be positive")
         if not self.mirror_ratio > 0:
             raise ValueError("mirror_ratio must be positive")
+        for name in ("leakage_low", "leakage_high"):
+            if not np.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be a finite current")
+        if not (self.current(False) > 0 and self.current(True) > 0):
+            raise ValueError("the leakage must leave a positive net current into VINT")
         if self.node < 0 or self.bank_b_net < 0 or self.ron_c_a < 0 or self.ron_c_b < 0:
             raise ValueError("parasitics and switch resistances cannot be negative")
 
@@ -76,7 +86,10 @@ class Master:
         return fixed + bank_a + bank_b, bank_a, bank_b
 
     def current(self, sw1):
-        return self.i_integrate * (1.0 + self.mirror_ratio) if sw1 else self.i_integrate
+        """The net current into VINT: the legs less the leakage of the same state."""
+        if sw1:
+            return self.i_integrate * (1.0 + self.mirror_ratio) - self.leakage_high
+        return self.i_integrate - self.leakage_low
 
     def vint(self, word, sw1, time):
         total, bank_a, bank_b = self.loads(word, sw1)

@@ -111,6 +111,81 @@ def test_mirror_ratio_moves_the_word():
     assert strong.continuous_word() > plain.continuous_word() + 1.0
 
 
+# ---------------------------------------------------------------- leakage off VINT, both orders
+@pytest.mark.parametrize("leakage, words, code, continuous", [
+    # SW1 low: 0.94 uA x 500 ns / 0.6 V = 783.3 fF, so 540 + 10 m gives 24.
+    # SW1 high: 1.85 uA gives 1541.7 fF, so 1010 + 20 m gives 26.
+    # s = 2 (26 + 26) - (24 + 24) = 56, and (56 + 1) >> 1 = 28.
+    ((60e-9, 150e-9), [24, 24, 26, 26], 28, 28.833),
+    # SW1 low: 0.85 uA gives 708.3 fF and 16. SW1 high: 1.94 uA gives
+    # 1616.7 fF and 30. s = 2 (30 + 30) - (16 + 16) = 88, so 44.
+    ((150e-9, 60e-9), [16, 16, 30, 30], 44, 43.833),
+])
+def test_leakage_slows_each_phase_by_its_own_current(leakage, words, code, continuous):
+    """Legs of 1 uA each, with leakage of its own in each state of SW1.
+    Fails on a flipped sign, on the two leakage figures swapped, or on the
+    leakage taken in the other phase."""
+    low, high = leakage
+    master = ramp_master(leakage_low=low, leakage_high=high)
+    assert master.current(False) == pytest.approx(1e-6 - low, rel=1e-12)
+    assert master.current(True) == pytest.approx(2e-6 - high, rel=1e-12)
+    assert master.phase_words() == words
+    assert master.word() == code
+    assert master.continuous_word() == pytest.approx(continuous, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, leakage, legs", [
+    ("ramp_leak_high", (60e-9, 150e-9), (1.06e-6, 1.09e-6)),
+    ("ramp_leak_low", (150e-9, 60e-9), (1.15e-6, 0.91e-6)),
+])
+def test_corner_file_gives_legs_and_leakage(name, leakage, legs):
+    """Net currents of 1 and 2 uA with the leakage added back give the legs,
+    and the ramp's words stay those of the leakless ramp."""
+    master = model.master_from_corner(corner(name))
+    assert (master.leakage_low, master.leakage_high) == pytest.approx(leakage, rel=1e-12)
+    assert master.i_integrate == pytest.approx(legs[0], rel=1e-9)
+    assert master.mirror_ratio == pytest.approx(legs[1] / legs[0], rel=1e-9)
+    assert master.current(False) == pytest.approx(1e-6, rel=1e-9)
+    assert master.current(True) == pytest.approx(2e-6, rel=1e-9)
+    assert master.phase_words() == [29, 29, 32, 32]
+    assert master.word() == 35
+
+
+@pytest.mark.parametrize("name", ["ramp_leak_high", "ramp_leak_low"])
+def test_legs_and_leakage_match_the_net_current_ratio(name):
+    """The same net currents described as a ratio of net currents without
+    leakage give the same banks, words and edges, over a sweep as well."""
+    data = corner(name)
+    legs = model.master_from_corner(data)
+    net = dict(data, mirror=dict(data["mirror"], leak_low_na=0.0, leak_high_na=0.0))
+    ratio = model.master_from_corner(net)
+    mirror = data["mirror"]
+    assert ratio.mirror_ratio == pytest.approx((mirror["i13_ua"] - mirror["i1_ua"]) / mirror["i1_ua"])
+    assert abs(legs.mirror_ratio - ratio.mirror_ratio) > 0.01
+    for sw1 in (False, True):
+        assert legs.current(sw1) == pytest.approx(ratio.current(sw1), rel=1e-12)
+    assert np.allclose(legs.bank_a, ratio.bank_a, rtol=1e-12)
+    assert np.allclose(legs.bank_b, ratio.bank_b, rtol=1e-12)
+    assert legs.phase_words() == ratio.phase_words()
+    assert legs.word() == ratio.word()
+    assert legs.continuous_word() == pytest.approx(ratio.continuous_word(), abs=1e-9)
+
+    grid = {"offsets": np.linspace(-0.04, 0.04, 5), "parasitics": np.linspace(0, 80e-15, 3)}
+    slave = model.slave_from_corner(data)
+    worst_legs, points_legs = model.tuning_error(legs, slave, **grid)
+    worst_ratio, points_ratio = model.tuning_error(ratio, slave, **grid)
+    assert [point.words for point in points_legs] == [point.words for point in points_ratio]
+    assert worst_legs.error_pct == worst_ratio.error_pct
+    assert slave.edge(legs.word()) == slave.edge(ratio.word())
+
+
+def test_leakage_above_a_leg_is_refused():
+    with pytest.raises(ValueError):
+        ramp_master(leakage_low=1.2e-6)
+    with pytest.raises(ValueError):
+        ramp_master(leakage_high=float("nan"))
+
+
 # ---------------------------------------------------------------- the whole master against the core
 def test_master_load_and_delay_are_separated():
     """10 fF more on VINT and a 1 ns later start in the whole master are told
@@ -143,7 +218,7 @@ def test_lag_round_trip():
     data["master"]["charge_low_ns"] = times[False][32]
     data["master"]["charge_high_ns"] = times[True][32]
     total, _, _ = truth.loads(63, False)
-    data["core"]["lag_a_mv"] = truth.i_integrate * truth.ron_c_a / total * 1e3
+    data["core"]["lag_a_mv"] = truth.current(False) * truth.ron_c_a / total * 1e3
     total, _, _ = truth.loads(63, True)
     data["core"]["lag_b_mv"] = truth.current(True) * truth.ron_c_b / total * 1e3
     found = model.master_from_corner(data, iterations=12)
@@ -194,7 +269,8 @@ def test_missing_corner_file_fails():
 
 
 @pytest.mark.parametrize("name", ["garbled_truncated", "garbled_short_table", "garbled_text_value",
-                                  "garbled_no_mirror"])
+                                  "garbled_no_mirror", "garbled_no_leak_low", "garbled_leak_text",
+                                  "garbled_old_mirror"])
 def test_garbled_corner_file_fails(name):
     with pytest.raises(model.CornerFileError):
         corner(name)
