@@ -113,9 +113,11 @@ let ibrk_vsens = vsens#branch
 wrdata iref_ac.txt vbrk_vr1c vbrk_vr1m ibrk_vbrk ibrk_vsens
 
 * ---------------------------------------------------------------- start-up from power-down
-* A source's DC value is also its transient operating point here.
+* A source's DC value is also its transient operating point here. The
+* largest step is given, since the default, the print step of 1 ns, held
+* both masters to 8000 steps.
 alter vpd dc = $vsup
-tran 1n 8u
+tran 1n 8u 0 10n
 let i2 = i(vi2)
 let vc = v(vcomp)
 let vm = v(xmaster.vcomp)
