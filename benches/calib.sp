@@ -192,18 +192,18 @@ let vhalf = vsup/2
 
 * The post script takes DONE's delay, the CLKD window and the supply figures
 * from calib_tran.txt. DONE's time is still needed here for the latched word.
-meas tran t_done when v(done)=vhalf rise=1
+meas tran t_done when v(done)=vhalf rise=1 > /dev/null
 
 * ---------------------------------------------------------------- latched word
 * Comparisons are written gt, since ">" redirects output in ngspice's
 * control language.
 let t_code = t_done + 1u
-meas tran c5 find v(code5) at=t_code
-meas tran c4 find v(code4) at=t_code
-meas tran c3 find v(code3) at=t_code
-meas tran c2 find v(code2) at=t_code
-meas tran c1 find v(code1) at=t_code
-meas tran c0 find v(code0) at=t_code
+meas tran c5 find v(code5) at=t_code > /dev/null
+meas tran c4 find v(code4) at=t_code > /dev/null
+meas tran c3 find v(code3) at=t_code > /dev/null
+meas tran c2 find v(code2) at=t_code > /dev/null
+meas tran c1 find v(code1) at=t_code > /dev/null
+meas tran c0 find v(code0) at=t_code > /dev/null
 let b5 = c5 gt vhalf
 let b4 = c4 gt vhalf
 let b3 = c3 gt vhalf
@@ -212,14 +212,14 @@ let b1 = c1 gt vhalf
 let b0 = c0 gt vhalf
 let code = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
 let t_end = tstop - 0.5u
-meas tran e5 find v(code5) at=t_end
-meas tran e4 find v(code4) at=t_end
-meas tran e3 find v(code3) at=t_end
-meas tran e2 find v(code2) at=t_end
-meas tran e1 find v(code1) at=t_end
-meas tran e0 find v(code0) at=t_end
+meas tran e5 find v(code5) at=t_end > /dev/null
+meas tran e4 find v(code4) at=t_end > /dev/null
+meas tran e3 find v(code3) at=t_end > /dev/null
+meas tran e2 find v(code2) at=t_end > /dev/null
+meas tran e1 find v(code1) at=t_end > /dev/null
+meas tran e0 find v(code0) at=t_end > /dev/null
 let code_end = 32*(e5 gt vhalf) + 16*(e4 gt vhalf) + 8*(e3 gt vhalf) + 4*(e2 gt vhalf) + 2*(e1 gt vhalf) + (e0 gt vhalf)
-meas tran t_done_last when v(done)=vhalf rise=last
+meas tran t_done_last when v(done)=vhalf rise=last > /dev/null
 let done_last_us = t_done_last*1e6
 
 echo "code = $&code"

@@ -200,21 +200,22 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     check_run_log(folder)
 
-    freq, gain_db = response(folder)
-    edge = ripple_edge(freq, gain_db)
-    print(f"edge_mhz = {edge / 1e6:.5f}")
-    print(f"atten_4mhz_db = {attenuation(freq, gain_db, STOP_HZ):.3f}")
-    print(f"dc_gain_db = {gain_db[0]:.4f}")
-
     tran = read_table(os.path.join(folder, "calib_tran.txt"))
     time = list(tran.values())[0]
     vdd = float(np.max(column(tran, "v(clk)")))
     words = phase_words(cycle_samples(tran, vdd / 2))
+    freq, gain_db = response(folder)
+    timing = timing_and_supply(tran)
+
+    # words, edge and DONE first, the figures that a calibration is read by
     for index, word in enumerate(words, start=1):
         print(f"m{index} = {word}")
     print(f"code_expected = {final_word(*words)}")
-
-    for name, value in timing_and_supply(tran).items():
+    print(f"edge_mhz = {ripple_edge(freq, gain_db) / 1e6:.5f}")
+    print(f"done_us = {timing.pop('done_us'):.6g}")
+    print(f"atten_4mhz_db = {attenuation(freq, gain_db, STOP_HZ):.3f}")
+    print(f"dc_gain_db = {gain_db[0]:.4f}")
+    for name, value in timing.items():
         print(f"{name} = {value:.6g}")
 
     window = time >= time[-1] - 8e-6
