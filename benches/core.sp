@@ -8,12 +8,15 @@ rctune core: master core DNL from the charge time, and plate lag at the compare 
 
 * ---------------------------------------------------------------- timing
 * One slot per code: the word changes at its start, the reset opens at rel.
-* The longest charge (code 63 with SW1 high at slow_cold) takes 0.66 us on
-* the schematic and 0.80 us on the extracted core.
+* A slot lasts from shortest at code 0 to longest at code 63, because the
+* charge time grows with the code. The longest charge (code 63 with SW1 high
+* at slow_cold) takes 0.66 us on the schematic and 0.80 us on the extracted
+* core, and code 0 about 0.35 us there.
 * At slow_cold the series switches are nearly off when VINT reaches VCOMP,
 * so the ramp bends there: against a 1 ns step, a 10 ns step moved single
 * code steps by 0.03 LSB and a 5 ns step by 0.006 LSB.
-.param slot = 1u
+.param shortest = 0.55u
+.param longest  = 1u
 .param rel  = 80n
 .param edge = 1n
 .param tmax = 5n
@@ -32,14 +35,16 @@ xiref  vddt 0 ibt en enb vg vr1 vcomp vcas  rct_iref
 * ---------------------------------------------------------------- word and SW1
 * The word counts up from slot 1, and SW1 rises with slot 65. Slot 0 starts
 * from the operating point and slot 65 from the last charge with SW1 low, so
-* neither is measured: code 0 with SW1 high is taken from slot 129.
-va0   a0    0  pulse(0 {vdd} { 2*slot} {edge} {edge} { 1*slot - edge} {  2*slot})
-va1   a1    0  pulse(0 {vdd} { 3*slot} {edge} {edge} { 2*slot - edge} {  4*slot})
-va2   a2    0  pulse(0 {vdd} { 5*slot} {edge} {edge} { 4*slot - edge} {  8*slot})
-va3   a3    0  pulse(0 {vdd} { 9*slot} {edge} {edge} { 8*slot - edge} { 16*slot})
-va4   a4    0  pulse(0 {vdd} {17*slot} {edge} {edge} {16*slot - edge} { 32*slot})
-va5   a5    0  pulse(0 {vdd} {33*slot} {edge} {edge} {32*slot - edge} { 64*slot})
-vsw1  sw1   0  pwl(0 0 {65*slot} 0 {65*slot + edge} {vdd})
+* neither is measured: code 0 with SW1 high is taken from slot 129. The
+* control block writes each source's waveform from the slots' controls, in
+* which SW1 is a seventh bit above the word.
+vc0   a0    0  pwl(0 0 1 0)
+vc1   a1    0  pwl(0 0 1 0)
+vc2   a2    0  pwl(0 0 1 0)
+vc3   a3    0  pwl(0 0 1 0)
+vc4   a4    0  pwl(0 0 1 0)
+vc5   a5    0  pwl(0 0 1 0)
+vc6   sw1   0  pwl(0 0 1 0)
 
 * ---------------------------------------------------------------- select logic of rct_master
 * Ideal gates stand in for the kit cells, which slow every Newton step and
@@ -70,7 +75,7 @@ bbn5  bn5   0  v = {vdd} - v(b5)
 * RSTI is held from the start of each slot to rel and closes again as soon as
 * VINT passes VCOMP, so that the mirror never leaves saturation and every code
 * starts from the same state. The flag holds on cflag until the next slot.
-vwin  win    0  pulse({vdd} 0 {rel} {edge} {edge} {slot - rel - edge} {slot})
+vwin  win    0  pwl(0 0 1 0)
 sset  vdl    flag  vint vcomp  sflag
 sclr  flag   0     win  0      swin
 cflag flag   0  20f
@@ -98,7 +103,10 @@ ccal  vint  0  0
 .option itl1=500 rshunt=1e12
 .nodeset v(vg)={vdd-0.5} v(vr1)={vdd/3} v(vcomp)={vdd/2} v(vbn)=0.35
 
-.csparam slot = {slot}
+.csparam shortest = {shortest}
+.csparam longest = {longest}
+.csparam rel = {rel}
+.csparam edge = {edge}
 .csparam tmax = {tmax}
 .csparam supply = {vdd}
 .csparam ccal_value = {ccal_value}
@@ -113,9 +121,58 @@ optran 1 1 1 0 1u 0
 
 save v(vint) v(vcomp) v(rsti) v(xdut.xa0_1) v(xdut.xb0_1)
 let nslot = 130
-let tstop = nslot * slot
-let tcal = 4 * slot
 let vhalf = supply / 2
+
+* ---------------------------------------------------------------- slots
+let slot_word = 0 * vector(nslot)
+let j = 1
+while j < nslot
+  let slot_word[j] = j - 1 - 64 * floor((j - 1) / 64)
+  let j = j + 1
+end
+let controls = slot_word + 64 * (vector(nslot) ge 65)
+let start = 0 * vector(nslot + 1)
+let j = 0
+while j < nslot
+  let start[j + 1] = start[j] + shortest + (longest - shortest) * slot_word[j] / 63
+  let j = j + 1
+end
+let tstop = start[nslot]
+let tcal = start[4]
+
+* Each control moves with a ramp of one edge at a slot's start, and the
+* window is high for rel from each slot's start.
+let npts = 2 + 4 * (nslot - 1)
+foreach bit 0 1 2 3 4 5 6
+  let level = supply * (floor(controls / 2^$bit) - 2 * floor(controls / 2^($bit + 1)))
+  let pw = 0 * vector(npts)
+  let pw[1] = level[0]
+  let j = 1
+  while j < nslot
+    let pw[4 * j - 2] = start[j]
+    let pw[4 * j - 1] = level[j - 1]
+    let pw[4 * j] = start[j] + edge
+    let pw[4 * j + 1] = level[j]
+    let j = j + 1
+  end
+  alter vc$bit pwl = pw
+end
+let pw = 0 * vector(6 + 8 * (nslot - 1))
+let pw[1] = supply
+let pw[2] = rel
+let pw[3] = supply
+let pw[4] = rel + edge
+let j = 1
+while j < nslot
+  let pw[8 * j - 2] = start[j]
+  let pw[8 * j] = start[j] + edge
+  let pw[8 * j + 1] = supply
+  let pw[8 * j + 2] = start[j] + rel
+  let pw[8 * j + 3] = supply
+  let pw[8 * j + 4] = start[j] + rel + edge
+  let j = j + 1
+end
+alter @vwin[pwl] = pw
 
 * ---------------------------------------------------------------- sweep
 * Vectors belong to the plot of their analysis, so the sweep's results are
@@ -130,8 +187,8 @@ let over = v(vint) - v(vcomp)
 let delay = vector(nslot)
 let k = 0
 while k < nslot
-  let t_from = k * slot
-  let t_to = t_from + slot
+  let t_from = start[k]
+  let t_to = start[k + 1]
   let released = -1
   let crossed = -1
   let charge = -1
@@ -168,8 +225,8 @@ let avg_low = (low[63] - low[0]) / 63
 * extraction, because every other bit has several interchangeable units.
 let lag_a_v = v(vint) - v(xdut.xa0_1)
 let lag_b_v = v(vint) - v(xdut.xb0_1)
-let t_a = 64 * slot
-let t_b = 128 * slot
+let t_a = start[64]
+let t_b = start[128]
 let lag_a = -999
 let lag_b = -999
 let vc_a = -1
@@ -198,8 +255,8 @@ foreach value $&ccal_half $&ccal_value
   let shift = vector(3)
   let k = 1
   while k < 4
-    let t_from = k * slot
-    let t_to = t_from + slot
+    let t_from = start[k]
+    let t_to = start[k + 1]
     let released = -1
     let crossed = -1
     let charge = -1
