@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout calib check pytest signoff clean plots
+.PHONY: all netlists layout calib check pytest signoff bench-time clean plots
 
 all: netlists cosim layout
 
@@ -54,11 +54,31 @@ check: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, each to a log of its own that is printed
+# when both have ended, so that their lines do not interleave.
 signoff: all
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
+
+# ---------------------------------------------------------------- run times
+# A benchmark, not a test: the CPU time of one calib run and one model bench
+# run at tt, one thread each, as bash's time reports it for signoff and its
+# simulators together.
+BENCH_TIME := build/bench-time
+
+bench-time: all
+	@rm -rf $(BENCH_TIME)
+	@for bench in calib model; do \
+	  bash -c "TIMEFORMAT='$$bench at tt: %U s user, %S s sys, %R s wall'; \
+	    time signoff sim signoff/rctune.toml $$bench --corner tt --samples 0 -j 1 \
+	      --out $(BENCH_TIME)/$$bench > $(BENCH_TIME).$$bench.log 2>&1" || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -94,7 +94,9 @@ xdut  vddt 0 vg vcas vr1 vcomp vint rsti sw1 sw1n
 * ---------------------------------------------------------------- calibration
 * An ideal capacitor on VINT, zero in the sweep and set by alter in the
 * calibration runs, turns the charge time into capacitance.
-.param ccal_value = 320f
+* 160 fF keeps a calibration charge at code 0 inside its 0.55 us slot at
+* the slow corners.
+.param ccal_value = 160f
 ccal  vint  0  0
 
 * ---------------------------------------------------------------- DC start

@@ -4,17 +4,13 @@
 """Schedule, control waveforms and measurements of benches/model/master.sp.
 
 CLK rises at 0.25 us and falls at 0.75 us in every 1 us period. Window n
-(from 1) is CLKD's low time after the n-th falling edge of CLK; its word,
-SW1 and SW2 move 1 ns after that edge with a 1 ns ramp, as the logic's
-outputs do, and the comparator's decision on it is read 20 ns before the
-next falling edge, where the logic samples it.
+(from 1) is CLKD's low time after the n-th falling edge of CLK. Its word,
+SW1 and SW2 ramp over 1 ns from 3.25 ns after that edge, where the logic's
+outputs move through the cosim bridges.
 
 The first four windows hold word 0 with SW1 low and the next two word 0 with
 SW1 high, so the master settles from its operating point and the fourth and
-sixth windows give the charge times at word 0. The further windows replay
-each phase's SAR in order, on the trial words that the decisions lead to, so
-that every decision has the same history as in a calibration: a decision
-near the threshold can depend on the one before it.
+sixth windows give the charge times at word 0.
 """
 
 import os
@@ -29,7 +25,7 @@ from waveform import crossing_after  # noqa: E402
 
 PERIOD = 1e-6
 FIRST_FALL = 0.75e-6
-CONTROL_DELAY = 1e-9
+CONTROL_DELAY = 3.25e-9
 EDGE = 1e-9
 SAMPLE_BEFORE = 20e-9
 WORDS = 64
@@ -82,49 +78,8 @@ def window_charge(table, window, vhalf):
             "release_ns": (released - opened) * 1e9}
 
 
-def decisions(table, count, vhalf):
-    """The comparator's decision on each window, read where the logic reads it."""
-    time = list(table.values())[0]
-    compare = column(table, "v(cmp)")
-    result = []
-    for window in range(1, count + 1):
-        at = fall(window + 1) - SAMPLE_BEFORE
-        if at > time[-1]:
-            raise MeasureError(f"the run ends before window {window}'s decision")
-        result.append(bool(np.interp(at, time, compare) > vhalf))
-    return result
-
-
 def start_figures(table, vhalf):
     low = window_charge(table, CHARGE_LOW_WINDOW, vhalf)
     high = window_charge(table, CHARGE_HIGH_WINDOW, vhalf)
     return {"word": 0, "charge_low_ns": low["charge_ns"], "charge_high_ns": high["charge_ns"],
             "window_ns": 0.5 * (low["window_ns"] + high["window_ns"])}
-
-
-# ---------------------------------------------------------------- SAR paths
-def sar_path(decide, bits=6):
-    """Trial words of one phase's SAR and the word it ends on, for a decision
-    function of the trial word (high keeps the trial bit)."""
-    word, trials = 0, []
-    for bit in reversed(range(bits)):
-        trial = word | (1 << bit)
-        trials.append(trial)
-        if decide(trial):
-            word = trial
-    return trials, word
-
-
-def replay(trials, decisions, bits=6):
-    """Walk the SAR over the decisions on scheduled trials. Returns the word
-    when every trial was the one that the SAR would try after the decisions
-    before it, else None, and in both cases the decisions that held."""
-    word, held = 0, {}
-    for index, bit in enumerate(reversed(range(bits))):
-        trial = word | (1 << bit)
-        if index >= len(trials) or trials[index] != trial:
-            return None, held
-        held[trial] = decisions[index]
-        if decisions[index]:
-            word = trial
-    return word, held

@@ -6,9 +6,10 @@
 slave's edge at word N.
 
 The block decks give the model its parameters, the model predicts the
-calibrated word and sweeps offset and parasitics, a transistor calibration
-of the master gives the word that the circuit finds, and the slave's own
-response at every word involved gives the edges.
+calibrated word and sweeps offset and parasitics, a calibration of the
+master on transistors through the logic gives the word that the circuit
+finds, and the slave's own response
+at every word involved gives the edges.
 """
 
 import os
@@ -20,7 +21,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 
-from calib_post import column, cycle_samples, read_columns, read_table, response  # noqa: E402
+import core_table  # noqa: E402
+import master_windows  # noqa: E402
+from calib_post import column, cycle_samples, read_table, response  # noqa: E402
 from measure import MeasureError, phase_words, ripple_edge  # noqa: E402
 from model_run import DeckError, run_deck  # noqa: E402
 
@@ -30,44 +33,52 @@ CODE_BEFORE_CALIBRATION = 32
 MASTER_WORD = 0
 PERIOD = 1e-6
 DUTY_STEP = 0.01
+CALIBRATION_CAP = 160e-15
 
 
 # ---------------------------------------------------------------- block runs
-def read_delays(path):
-    """The core's charge times; wrdata repeats the code as the scale column."""
-    header, data = read_columns(path)
-    if header[-2:] != ["delay_low", "delay_high"] or data.shape[0] != model.master.WORDS:
-        raise MeasureError(f"{path} must hold 64 charge times for each state of SW1")
-    return data[:, -2], data[:, -1]
+def core_blocks(vdd):
+    """The core's charge-time table and calibration from the table deck."""
+    slots = core_table.schedule()
+    params = {"tstop": f"{slots[-1][3]:.6e}", "tcal": f"{slots[core_table.CALIBRATION_SLOTS - 1][3]:.6e}",
+              "ccal_value": f"{CALIBRATION_CAP:.6e}"}
+    _, folder = run_deck("table", params=params, lines=core_table.source_lines(slots, vdd))
+    core, residual = core_table.core_section(folder, slots, vdd, CALIBRATION_CAP)
+    return core, residual
 
 
-def run_blocks():
-    mirror, _ = run_deck("mirror", needs=("i1_ua", "i13_ua", "i3_over_i1", "vcomp_v"))
+def run_master(windows, vdd, folder):
+    """One run of the master deck over a list of (word, SW1, SW2) windows."""
+    _, path = run_deck("master", params={"tstop": f"{master_windows.stop_time(windows):.6e}"},
+                       lines=master_windows.source_lines(windows, vdd), folder=folder)
+    return read_table(os.path.join(path, "master_tran.txt"))
+
+
+def run_blocks(vdd):
+    mirror, _ = run_deck("mirror", needs=model.corner.SECTIONS["mirror"])
     units, _ = run_deck("units", needs=("r_unit_kohm", "c_unit_ff"))
     comparator, _ = run_deck("comp", needs=("vos_mv", "aperture_ns"))
-    charge = {}
-    for sw1 in (0, 1):
-        charge[sw1], _ = run_deck("start", params={"code": MASTER_WORD, "sw1": sw1},
-                                  folder=f"start_sw1_{sw1}", needs=("charge_ns", "window_ns"))
-    core, folder = run_deck("benches/core.sp", needs=("cal_ff_per_ns", "lag_a_mv", "lag_b_mv"))
-    low, high = read_delays(os.path.join(folder, "core_delay.txt"))
+    core, residual = core_blocks(vdd)
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "core": {"cal_ff_per_ns": core["cal_ff_per_ns"],
-                 "delay_low_ns": [float(value) * 1e9 for value in low],
-                 "delay_high_ns": [float(value) * 1e9 for value in high],
-                 "lag_a_mv": core["lag_a_mv"], "lag_b_mv": core["lag_b_mv"]},
+        "core": core,
         "mirror": {key: mirror[key] for key in model.corner.SECTIONS["mirror"]},
         "comparator": {key: comparator[key] for key in model.corner.SECTIONS["comparator"]},
-        "master": {"word": MASTER_WORD, "charge_low_ns": charge[0]["charge_ns"],
-                   "charge_high_ns": charge[1]["charge_ns"],
-                   "window_ns": 0.5 * (charge[0]["window_ns"] + charge[1]["window_ns"])},
+        "master": None,
         "slave": {"edges_mhz": {}, "r_unit_kohm": units["r_unit_kohm"], "c_unit_ff": units["c_unit_ff"]},
-    }
+    }, residual
+
+
+def master_start(vdd):
+    """The whole master's charge times at word 0 with SW1 low and high."""
+    windows = list(master_windows.START_WINDOWS)
+    table = run_master(windows, vdd, "master")
+    return master_windows.start_figures(table, vdd / 2)
 
 
 def transistor_calibration():
-    """Phase words and latched word of the master on transistors."""
+    """Phase words and latched word of the master on transistors, through
+    the logic as in the whole circuit."""
     _, folder = run_deck("tune", needs=("done_us", "window_err_ns"))
     table = read_table(os.path.join(folder, "tune_tran.txt"))
     vhalf = float(np.max(column(table, "v(clk)"))) / 2
@@ -86,11 +97,13 @@ def slave_edge(word):
 
 # ---------------------------------------------------------------- bench
 def main():
-    data = run_blocks()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data, residual = run_blocks(vdd)
+    data["master"] = master_start(vdd)
+    words_circuit, word_circuit = transistor_calibration()
     master = model.master_from_corner(data)
     words_model = master.phase_words()
     word_model = model.final_word(*words_model)
-    words_circuit, word_circuit = transistor_calibration()
 
     # A CLK duty cycle 1 % above 50 % shortens the low time, the window, by 1 % of T.
     duty_words = {sign: master.with_changes(window=master.window - sign * DUTY_STEP * PERIOD).word()
@@ -137,16 +150,19 @@ def main():
         print(f"duty_{label}_1pct_code = {duty_words[sign]}")
         print(f"duty_{label}_1pct_edge_mhz = {slave.edge(duty_words[sign]) / 1e6:.5f}")
 
-    # Unquantized: the word's shift for 1 % of duty, times the slave's step per code.
-    shift = (master.with_changes(window=master.window + DUTY_STEP * PERIOD).continuous_word()
-             - master.with_changes(window=master.window - DUTY_STEP * PERIOD).continuous_word()) / 2
+    # Unquantized: the word's shift for 1 % of CLK duty above 50 %, which
+    # shortens the window, times the slave's step per code.
+    shift = (master.with_changes(window=master.window - DUTY_STEP * PERIOD).continuous_word()
+             - master.with_changes(window=master.window + DUTY_STEP * PERIOD).continuous_word()) / 2
     low, high = min(slave.words), max(slave.words)
     step = slave.edge(min(word_model + 1, high)) / slave.edge(max(word_model - 1, low))
     step = (step - 1) / (min(word_model + 1, high) - max(word_model - 1, low))
     print(f"duty_word_lsb_per_pct = {shift:.3f}")
-    print(f"duty_edge_pct_per_pct = {-100 * step * shift:.3f}")
+    print(f"duty_edge_pct_per_pct = {100 * step * shift:.3f}")
     noise, shares = model.noise.input_noise(word_circuit, data["slave"]["r_unit_kohm"] * 1e3,
                                             data["slave"]["c_unit_ff"] * 1e-15, float(os.environ["SIGNOFF_TEMP"]))
+    print(f"table_residual_low_lsb = {residual[0]:.4f}")
+    print(f"table_residual_high_lsb = {residual[1]:.4f}")
     print(f"noise_resistors_uvrms = {noise * 1e6:.2f}")
     print(f"noise_share_b_r3_pct = {100 * shares['B.R3']:.1f}")
     print(f"tuning_error_pct = {abs(worst.error_pct):.3f}")

@@ -66,19 +66,21 @@ def add_corner(text, env):
     return "\n".join(kept)
 
 
-def expand(text, env, params):
+def expand(text, env, params, lines=()):
+    """The deck with the corner's files, and with parameter overrides and
+    extra netlist lines (sources that a bench script writes) ahead of .control,
+    since the last .param wins."""
     text = add_corner(text, env)
     text = text.replace("$SIGNOFF_HEADER", env["SIGNOFF_HEADER"])
     text = text.replace("$SIGNOFF_NETLIST", env["SIGNOFF_NETLIST"])
     text = text.replace("$ROOT", ROOT)
     text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if params:
-        # The last .param wins, so the overrides go just ahead of .control.
-        lines = [f".param {name} = {value}" for name, value in params.items()]
+    added = [f".param {name} = {value}" for name, value in params.items()] + list(lines)
+    if added:
         marker = text.find("\n.control")
         if marker < 0:
             raise DeckError("deck has no .control block for its parameters")
-        text = text[:marker] + "\n" + "\n".join(lines) + text[marker:]
+        text = text[:marker] + "\n" + "\n".join(added) + text[marker:]
     return text
 
 
@@ -107,11 +109,11 @@ def deck_path(name):
     return os.path.join(DECKS, f"{name}.sp")
 
 
-def run_deck(name, params=None, timeout=1800, needs=(), folder=None):
+def run_deck(name, params=None, timeout=1800, needs=(), folder=None, lines=()):
     """Run a deck and return its figures and run folder; raise on any failure."""
     env = environment()
     with open(deck_path(name)) as handle:
-        text = expand(handle.read(), env, params or {})
+        text = expand(handle.read(), env, params or {}, lines)
     folder = os.path.join(env["SIGNOFF_DIR"], folder or os.path.splitext(os.path.basename(name))[0])
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "run.sp")

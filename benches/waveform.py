@@ -183,3 +183,16 @@ def continuous_phase(response):
 def double_injection(tv, ti):
     """Loop gain at one break from its voltage and current injection ratios (Middlebrook)."""
     return (tv * ti - 1) / (tv + ti + 2)
+
+
+def crossing_after(scale, values, level, after, rising):
+    """First rising or falling crossing of level later than after, interpolated
+    at full precision; None if there is none."""
+    scale = np.asarray(scale, dtype=float)
+    above = np.asarray(values, dtype=float) > level
+    edges = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    for index in np.nonzero(edges & (scale[1:] > after))[0]:
+        found = _interpolate(scale[index], scale[index + 1], values[index], values[index + 1], level)
+        if found > after:
+            return found
+    return None

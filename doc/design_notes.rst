@@ -354,3 +354,65 @@ and edited as schematics; no generator is kept for them.
   comparator's aperture moved from -0.13 to -0.01 ns at tt. The deck now uses
   the master's VCOMP and slope, and the model then gives the transistors'
   code at fast_hot (51) where it gave 50 before.
+
+12. Simulation time
+===================
+
+A clean-clone CI run took 97 minutes of wall time and 353 CPU minutes on
+eight cores. Profiles of the calib deck (ngspice's rusage and perf, run at
+tt outside CI) put 75 % of its time in the PSP evaluation of the MOS devices
+and 88 % of its transient in the matrix load, with 3.2 Newton iterations per
+time point and 26 % of the time points rejected. The cost per point follows
+the device count, and the transient, not .ac or .noise (2 s of 586 s), is
+the whole run. The changes below keep every corner, sample, row and fault,
+and keep reltol=1e-4 and gear.
+
+- The 101 dummy units of the core each carried the unit's switch pair with
+  every terminal on VSS, 202 of the 602 extracted transistors. The dummy
+  now keeps the unit's shell (capacitor, plate sheet, strap, gate pads and
+  ties) without the two transistors. DRC and LVS pass, and the core bench at
+  tt gives the same figures (DNL 0.0704 against 0.0706 LSB, c_zero 561.65
+  against 561.67 fF, the same LSB and plate lag), so the real units see the
+  same surroundings. A calib run at tt went from 586 to 465 CPU seconds
+  (run by hand with the two netlists).
+- The model bench ran the core bench's 130 charges again (8 minutes). Its
+  table deck now simulates code 0, the six single bits, the fifteen pairs
+  and code 63 in each SW1 state. Plate coupling between neighbours makes a
+  code's charge time the sum of its bits plus one term for each pair of bits
+  that are both on, so these 23 codes give the 64. Against the full sweep at
+  tt the table is within 0.013 LSB with SW1 low and 0.030 LSB with SW1 high,
+  and the calibration and plate lag agree to four digits. A sum of single
+  bits alone missed code 63 by 1.35 LSB.
+- The two start decks of the model bench (word 0 with SW1 low and high, 4
+  windows each from the operating point) are one run of 6 windows. The
+  charge times agree with the separate runs to 0.02 ns.
+- The core bench's slots follow their code, from 0.55 us at code 0 to 1 us
+  at code 63, in place of 1 us each. The calibration capacitor of the core
+  and table decks went from 320 to 160 fF, so that a calibration charge at
+  code 0 ends inside its slot at the slow corners.
+- The iref bench's transient had no largest step, so ngspice took its
+  print step of 1 ns for both copies of the master. With 10 ns the figures
+  are unchanged (settling 0.7831 against 0.7822 us at tt), and the run went
+  from 4.7 to 1.8 minutes.
+- The planted select fault reran the whole model bench at every corner. It
+  is now caught by the banks bench (the whole master at words 0 and 32 with
+  SW1 low and high, 8 windows, 84 CPU seconds at tt), whose step ratio is
+  0.961 at tt and 0.492 with the fault.
+- The two sign-off configurations run at once.
+
+A transistor calibration of the master from static controls was tried in
+place of the logic: each phase's SAR was replayed on the trial words that
+the model predicts, with the controls moving where the logic's do. At tt it
+gave words 34, 34, 33, 33 where the run through the logic gives 34 in every
+phase, because VINT meets VCOMP in phases 3 and 4 at word 34 within 5 uV of
+the threshold (VINT - VCOMP = -0.00 mV at the compare edge). Both phases move
+together, since the offset is near zero, so the final word moves by two
+codes and the edge by about 2.5 %, beyond the agreement row. The model bench
+keeps the calibration through the logic, which the calib bench also uses.
+
+The mirror deck of the model grounded none of bank B's bit 5 units with SW1
+low (both of its switches were off, so the plates floated at 41.7 mV at
+fast_hot), where the master's select logic grounds them. With the units
+grounded the leakage off VINT at fast_hot is 110.05 nA with SW1 low and
+109.83 nA with SW1 high (a run of the deck with the fix, outside CI), so the
+SW1-dependent part of about 11.6 nA came from the deck.

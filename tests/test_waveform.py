@@ -11,8 +11,8 @@ from vectors import BENCHES, write_vectors
 sys.path.insert(0, BENCHES)
 
 from measure import MeasureError  # noqa: E402
-from waveform import (as_measured, average, continuous_phase, crossing, double_injection, find_when,  # noqa: E402
-                      maximum, read_vectors, value_at)
+from waveform import (as_measured, average, continuous_phase, crossing, crossing_after, double_injection,  # noqa: E402
+                      find_when, maximum, read_vectors, value_at)
 
 
 # ---------------------------------------------------------------- crossings
@@ -67,6 +67,43 @@ def test_find_when_reads_the_other_vector_at_the_crossing():
 def test_value_at_and_outside():
     assert value_at([0.0, 2.0], [1.0, 5.0], 0.5) == pytest.approx(2.0)
     assert value_at([0.0, 2.0], [1.0, 5.0], 2.5) is None
+
+
+# ---------------------------------------------------------------- crossings after a time
+# a triangle 0, 1, 0, 1, 0 with samples at 0, 1, 2, 3, 4: level 0.25 rises at
+# 0.25 and 2.25 and falls at 1.75 and 3.75
+TRIANGLE = (np.arange(5.0), np.array([0.0, 1.0, 0.0, 1.0, 0.0]))
+
+
+@pytest.mark.parametrize("after, rising, expected", [
+    (0.0, True, 0.25), (0.3, True, 2.25), (2.25, True, None), (0.0, False, 1.75), (1.8, False, 3.75),
+    (-1.0, True, 0.25),
+])
+def test_crossing_after_picks_the_first_edge_of_its_kind(after, rising, expected):
+    """Fails on rising and falling swapped and on a crossing at or before after."""
+    found = crossing_after(*TRIANGLE, 0.25, after, rising)
+    assert found == (None if expected is None else pytest.approx(expected, abs=1e-15))
+
+
+def test_crossing_after_inside_the_segment_of_an_earlier_crossing():
+    """after lies between the samples at 1 and 2 but past the fall at 1.75
+    (level 0.25), so the next fall is the one at 3.75."""
+    assert crossing_after(*TRIANGLE, 0.25, 1.8, rising=False) == pytest.approx(3.75, abs=1e-15)
+    assert crossing_after(*TRIANGLE, 0.25, 1.7, rising=False) == pytest.approx(1.75, abs=1e-15)
+
+
+def test_crossing_after_keeps_full_precision():
+    """Unlike meas, no rounding to seven digits."""
+    t = np.array([0.0, 3.0])
+    assert crossing_after(t, t, 1.0 / 3.0, 0.0, rising=True) == 1.0 / 3.0
+    assert crossing_after([0.0, 1e-6], [0.0, 1.2], 0.6 * 1.23456789, 0.0, rising=True) == \
+        pytest.approx(1.23456789e-6 / 2, rel=1e-14)
+
+
+def test_crossing_after_without_a_crossing():
+    t = np.arange(4.0)
+    assert crossing_after(t, np.zeros(4), 0.5, 0.0, rising=True) is None
+    assert crossing_after(t, np.ones(4), 0.5, 0.0, rising=False) is None
 
 
 # ---------------------------------------------------------------- averages

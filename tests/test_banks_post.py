@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_banks_post.py  bank B's step against bank A's in the master
+# ----------------------------------------------------------------------------
+import sys
+
+import pytest
+
+from synthetic import master_transient, write_table
+from vectors import BENCHES, CLEAN_LOG, FALLBACK_LOG, run_post
+
+sys.path.insert(0, BENCHES)
+
+import banks_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+NS = 1e-9
+STOP = 8.8e-6
+
+# windows 1 to 8 of the banks deck: settle, word 0 and 32 with SW1 low, settle, word 32 and 0 with SW1 high
+CHARGES_NS = [305.0, 301.5, 290.25, 283.5, 475.5, 481.0, 488.4, 294.4]
+CHARGES = {"low_0": 283.5, "low_32": 475.5, "high_32": 488.4, "high_0": 294.4}
+
+
+# ---------------------------------------------------------------- step ratio
+def test_step_ratio_of_known_charges():
+    """Bank B's step of 194 ns over bank A's 192 ns. Fails on the ratio
+    inverted and on either pair's words swapped."""
+    assert banks_post.step_ratio(CHARGES) == pytest.approx(194.0 / 192.0, rel=1e-12)
+
+
+def test_step_ratio_with_a_falling_high_step():
+    charges = dict(CHARGES, high_32=280.0)
+    assert banks_post.step_ratio(charges) == pytest.approx(-14.4 / 192.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("low_32", [283.5, 280.0])
+def test_step_ratio_without_a_low_step_fails(low_32):
+    with pytest.raises(MeasureError, match="SW1 low"):
+        banks_post.step_ratio(dict(CHARGES, low_32=low_32))
+
+
+# ---------------------------------------------------------------- post script
+def write_banks(folder, charges_ns=CHARGES_NS, stop=STOP, log=CLEAN_LOG):
+    (folder / "run.log").write_text(log)
+    decided = [True] * len(charges_ns)
+    write_table(folder / "banks_tran.txt", master_transient([value * NS for value in charges_ns], decided, stop=stop))
+
+
+def test_banks_post_script(tmp_path):
+    """Fails on windows 3, 4, 6 and 7 (a window early) or 5, 6, 8 and 9, and
+    on windows 7 and 8 swapped."""
+    write_banks(tmp_path)
+    status, figures = run_post("banks_post.py", tmp_path)
+    assert status == 0
+    assert figures == {"charge_low_0_ns": pytest.approx(283.5, abs=1e-4),
+                       "charge_low_32_ns": pytest.approx(475.5, abs=1e-4),
+                       "charge_high_32_ns": pytest.approx(488.4, abs=1e-4),
+                       "charge_high_0_ns": pytest.approx(294.4, abs=1e-4),
+                       "step_ratio": pytest.approx(194.0 / 192.0, abs=1e-5)}
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_log", "fallback", "garbled", "no_column", "short", "no_step"])
+def test_banks_post_script_fails(tmp_path, damage):
+    """The short run ends at 8.0 us, before window 8's crossing, and with no
+    step word 32 charges with SW1 low as long as word 0."""
+    charges = list(CHARGES_NS)
+    if damage == "no_step":
+        charges[4] = 283.5
+    write_banks(tmp_path, charges, stop=8.0e-6 if damage == "short" else STOP,
+                log=FALLBACK_LOG if damage == "fallback" else CLEAN_LOG)
+    path = tmp_path / "banks_tran.txt"
+    if damage == "missing":
+        path.unlink()
+    if damage == "no_log":
+        (tmp_path / "run.log").unlink()
+    if damage == "garbled":
+        path.write_text(path.read_text().replace("e-07", "e-O7", 1))
+    if damage == "no_column":
+        path.write_text(path.read_text().replace("v(vddt)", "v(vdd)", 1))
+    status, figures = run_post("banks_post.py", tmp_path)
+    assert status != 0 and "step_ratio" not in figures
