@@ -1,4 +1,4 @@
-rctune banks: whole master's charge times at words 0 and 32, SW1 low and high
+rctune banks: whole master's charge times at words 0 and 16, SW1 low and high
 * ----------------------------------------------------------------------------
 * banks.sp  master bank B against bank A
 * ----------------------------------------------------------------------------
@@ -19,16 +19,18 @@ cin_clk clk 0 10f
 * The controls move 1 ns after a falling edge of CLK, as the logic's outputs
 * do, so each holds for one charge window (CLKD's low time after that edge).
 * Windows 1 to 3 settle the master at word 0 with SW1 low; window 4 is word 0
-* and window 5 word 32 with SW1 low; SW1 rises for window 6, which settles
-* at word 32; window 7 is word 32 and window 8 word 0 with SW1 high.
+* and window 5 word 16 with SW1 low; SW1 rises for window 6, which settles
+* at word 16; window 7 is word 16 and window 8 word 0 with SW1 high. At word
+* 32 VINT stays below VCOMP through the window at the slow corners, where
+* the master calibrates near word 20, and the reset then never opens.
 vpd  l_pd  0 0
 vsw2 l_sw2 0 0
-vm4  l_m4  0 0
 vm3  l_m3  0 0
 vm2  l_m2  0 0
 vm1  l_m1  0 0
 vm0  l_m0  0 0
-vm5  l_m5  0 pwl(0 0 4.751u 0 4.752u {vdd} 7.751u {vdd} 7.752u 0)
+vm5  l_m5  0 0
+vm4  l_m4  0 pwl(0 0 4.751u 0 4.752u {vdd} 7.751u {vdd} 7.752u 0)
 vsw1 l_sw1 0 pwl(0 0 5.751u 0 5.752u {vdd})
 
 * ---------------------------------------------------------------- master and its bias

@@ -6,7 +6,7 @@
 argument) and prints the master's charge times and the step ratio.
 
 With SW1 high, bank B takes the word beside bank A and I3 joins I1, so the
-charge time's step from word 0 to word 32 stays that of bank A alone with
+charge time's step from word 0 to word 16 stays that of bank A alone with
 SW1 low when the banks and the mirror legs match. Bank B's word reaches it
 through the master's select logic, which no block deck of the model runs.
 """
@@ -21,14 +21,14 @@ from calib_post import column, read_table  # noqa: E402
 from master_windows import window_charge  # noqa: E402
 from measure import MeasureError, check_run_log  # noqa: E402
 
-WINDOWS = {"low_0": 4, "low_32": 5, "high_32": 7, "high_0": 8}
+WINDOWS = {"low_0": 4, "low_16": 5, "high_16": 7, "high_0": 8}
 
 
 def step_ratio(charges):
-    low = charges["low_32"] - charges["low_0"]
-    high = charges["high_32"] - charges["high_0"]
+    low = charges["low_16"] - charges["low_0"]
+    high = charges["high_16"] - charges["high_0"]
     if low <= 0:
-        raise MeasureError("word 32 did not lengthen the charge with SW1 low")
+        raise MeasureError("word 16 did not lengthen the charge with SW1 low")
     return high / low
 
 

@@ -395,9 +395,15 @@ and keep reltol=1e-4 and gear.
   are unchanged (settling 0.7831 against 0.7822 us at tt), and the run went
   from 4.7 to 1.8 minutes.
 - The planted select fault reran the whole model bench at every corner. It
-  is now caught by the banks bench (the whole master at words 0 and 32 with
-  SW1 low and high, 8 windows, 84 CPU seconds at tt), whose step ratio is
-  0.961 at tt and 0.492 with the fault.
+  is now caught by the banks bench (the whole master at words 0 and 16 with
+  SW1 low and high, 8 windows, about 84 CPU seconds at tt), whose step ratio
+  is 0.964 at slow_cold and 0.963 at slow_hot, and 1.87 with the fault at
+  tt. Its first version stepped to word 32, which gave 0.961 at tt and 0.492
+  with the fault, but in the clean-clone CI run at slow_cold and slow_hot
+  VINT stayed below VCOMP through the window at word 32 (the master
+  calibrates near word 20 there), the reset never opened and the bench gave
+  no value, so the fault could catch nothing. Word 16 charges within the
+  window at every corner.
 - The two sign-off configurations run at once.
 
 A transistor calibration of the master from static controls was tried in

@@ -16,9 +16,9 @@ from measure import MeasureError  # noqa: E402
 NS = 1e-9
 STOP = 8.8e-6
 
-# windows 1 to 8 of the banks deck: settle, word 0 and 32 with SW1 low, settle, word 32 and 0 with SW1 high
+# windows 1 to 8 of the banks deck: settle, word 0 and 16 with SW1 low, settle, word 16 and 0 with SW1 high
 CHARGES_NS = [305.0, 301.5, 290.25, 283.5, 475.5, 481.0, 488.4, 294.4]
-CHARGES = {"low_0": 283.5, "low_32": 475.5, "high_32": 488.4, "high_0": 294.4}
+CHARGES = {"low_0": 283.5, "low_16": 475.5, "high_16": 488.4, "high_0": 294.4}
 
 
 # ---------------------------------------------------------------- step ratio
@@ -29,14 +29,14 @@ def test_step_ratio_of_known_charges():
 
 
 def test_step_ratio_with_a_falling_high_step():
-    charges = dict(CHARGES, high_32=280.0)
+    charges = dict(CHARGES, high_16=280.0)
     assert banks_post.step_ratio(charges) == pytest.approx(-14.4 / 192.0, rel=1e-12)
 
 
-@pytest.mark.parametrize("low_32", [283.5, 280.0])
-def test_step_ratio_without_a_low_step_fails(low_32):
+@pytest.mark.parametrize("low_16", [283.5, 280.0])
+def test_step_ratio_without_a_low_step_fails(low_16):
     with pytest.raises(MeasureError, match="SW1 low"):
-        banks_post.step_ratio(dict(CHARGES, low_32=low_32))
+        banks_post.step_ratio(dict(CHARGES, low_16=low_16))
 
 
 # ---------------------------------------------------------------- post script
@@ -53,8 +53,8 @@ def test_banks_post_script(tmp_path):
     status, figures = run_post("banks_post.py", tmp_path)
     assert status == 0
     assert figures == {"charge_low_0_ns": pytest.approx(283.5, abs=1e-4),
-                       "charge_low_32_ns": pytest.approx(475.5, abs=1e-4),
-                       "charge_high_32_ns": pytest.approx(488.4, abs=1e-4),
+                       "charge_low_16_ns": pytest.approx(475.5, abs=1e-4),
+                       "charge_high_16_ns": pytest.approx(488.4, abs=1e-4),
                        "charge_high_0_ns": pytest.approx(294.4, abs=1e-4),
                        "step_ratio": pytest.approx(194.0 / 192.0, abs=1e-5)}
 
@@ -62,7 +62,7 @@ def test_banks_post_script(tmp_path):
 @pytest.mark.parametrize("damage", ["missing", "no_log", "fallback", "garbled", "no_column", "short", "no_step"])
 def test_banks_post_script_fails(tmp_path, damage):
     """The short run ends at 8.0 us, before window 8's crossing, and with no
-    step word 32 charges with SW1 low as long as word 0."""
+    step word 16 charges with SW1 low as long as word 0."""
     charges = list(CHARGES_NS)
     if damage == "no_step":
         charges[4] = 283.5

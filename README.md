@@ -113,9 +113,15 @@ needs a whole run's calib folder (`make plots
 CALIB_RUN=build/signoff/rctune/spec/calib`).
 
 The tests build everything from source, run pytest and run `signoff run` on
-each configuration in signoff/:
+each configuration in signoff/, both configurations at once:
 
     make check
+
+A benchmark, not a test, runs one calib run and one model bench run at tt on
+one thread each and prints the CPU time of each (bash's time for signoff and
+its simulators together):
+
+    make bench-time
 
 The review runs are kept out of CI and record their results in the documents
 listed below.
