@@ -38,8 +38,10 @@ xbias vdda 0 vbn vcm ibt rct_bias
 xtune vddt 0 ibt clk cmp l_pd l_sw1 l_sw2 l_m5 l_m4 l_m3 l_m2 l_m1 l_m0 rct_tune
 
 * As in the model's master deck, the reference nodes start near their values
-* and every node carries a 10 Gohm shunt.
-.option itl1=500 rshunt=1e10
+* and every node carries a 10 Gohm shunt. With the default sparse solver the
+* tt run stopped at 5.259 us (timestep too small at the bias start-up node),
+* and with KLU it runs through, as the calibration decks do.
+.option klu itl1=500 rshunt=1e10
 .nodeset v(vbn)=0.35 v(vcm)={vdd/2} v(xtune.xmaster.vg)={vdd-0.5}
 .nodeset v(xtune.xmaster.vr1)={vdd/3} v(xtune.xmaster.vcomp)={vdd*25/54}
 
