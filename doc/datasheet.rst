@@ -80,23 +80,22 @@ slow_hot (ss, 1.08 V, -20 and 85 C, resistors and capacitors at wcs) and
 fast_hot (ff, 1.32 V, 85 C, bcs), and the mismatch samples are five
 fixed-seed samples at tt. The master core is simulated from its extracted
 layout (capacitance only) and every other cell from its schematic, so the
-transistor figures are labelled "extracted core". The runs are ``signoff
-sim`` runs of this release's tree at the four corners (calib, loop, iref,
-bias and model benches, and the five calib mismatch samples) and one run of
-the flow bench. The core DNL is the core bench's figure from its runs inside
-the model bench, the deck that signoff/rct_tunecore.toml runs. One
-clean-clone CI run of the same tree gave the same figure for every row and
-met all 31 rows. Its check of the planted faults failed (design notes,
-section 8). No run recorded here has checked the planted select fault
-(select_msb_swap) since the master deck got its 10 Gohm node shunt
-(SELECT_FAULT_TBD).
+transistor figures are labelled "extracted core". The figures are those of
+the clean-clone CI run of commit b5bb8e9, which met every row below. The
+core DNL is the figure of the core bench that signoff/rct_tunecore.toml
+runs on the extracted core. In that run the planted faults miller_no_rz,
+truncate_round and layout_bit_swap were caught. The select fault
+(select_msb_swap) was not. With the fault the banks bench gives a step ratio
+of 1.87 at tt (a run with the fault outside CI), but at slow_cold and
+slow_hot the longer charge overruns the 500 ns window, so the row gives no
+value there instead of failing, and the fault stays on the pending list.
 
 ================================== ===== ================ =========== ============ =========== =====================
 Row                                Bench Limit            Worst       Where        Margin      Source
 ================================== ===== ================ =========== ============ =========== =====================
 ripple-band edge, every corner     calib 0.95 to 1.05 MHz 0.969 MHz   slow_cold    0.019 MHz   extracted core
 ripple-band edge, typical          calib 0.95 to 1.05 MHz 0.999 MHz   tt           0.049 MHz   extracted core
-ripple-band edge, mismatch samples calib 0.95 to 1.05 MHz 1.025 MHz   tt sample 5  0.025 MHz   extracted core, see the note below
+ripple-band edge, mismatch samples calib 0.95 to 1.05 MHz 1.025 MHz   tt sample 3  0.025 MHz   extracted core, see the note below
 attenuation at 4 MHz               calib 40 dB min        55.56 dB    slow_hot     15.56 dB    extracted core
 input-referred noise               calib 150 uVrms max    89.13 uVrms slow_hot     60.87 uVrms extracted core
 DONE after reset release           calib 30 us max        27.95 us    tt           2.05 us     extracted core
@@ -265,36 +264,36 @@ margin, so CLK must come from a divider.
 The model (model/) computes the master's four phase words from its charge
 balance, the final word with the logic's rounding, and the slave's edge at
 that word. Its parameters come from block simulations at each corner in the
-model bench: the core's charge time at every word with SW1 low and high
-(capacitance per code, node parasitic, bank B's fixed part, plate lag and so
-the series switches' Ron C), the mirror currents and the leakage off VINT
-with VINT held at VCOMP, the comparator's offset and aperture on the real
-ramp, the whole master's charge time at word 0 (the comparator's load on
-VINT and the charge start), and the slave's response at every word that the
-model reaches. The tuning error is the worst edge error over a sweep of the
-comparator's offset by +-40 mV and of parasitic capacitance on VINT and on
-bank B's net, each up to 10 % of bank B at the calibrated word (14,553
-points). The parameters at each corner are listed below. Apart from the
-leakage row, they come from the model bench runs of section 4, which the
-clean-clone CI run of that tree repeated figure for figure. The master deck
-then got a 10 Gohm node shunt (design notes, section 8), which moved its
-charge times by 0.13 to 0.48 ns. With those charge times in the same corner
-files the model gives the same words and tuning errors at every corner
-(checked with the model alone, not in a whole bench run).
+model bench: the core's charge time with SW1 low and high at code 0, the six
+single bits, the fifteen pairs and code 63, from which the table of 64 codes
+follows (capacitance per code, node parasitic, bank B's fixed part, plate
+lag and so the series switches' Ron C), the mirror currents and the leakage
+off VINT with VINT held at VCOMP, the comparator's offset and aperture on
+the real ramp, the whole master's charge time at word 0 (the comparator's
+load on VINT and the charge start), and the slave's response at every word
+that the model reaches. The transistors' word that the model is held to
+comes from a calibration of the master through the logic. The tuning error
+is the worst edge error over a sweep of the comparator's offset by +-40 mV
+and of parasitic capacitance on VINT and on bank B's net, each up to 10 % of
+bank B at the calibrated word (14,553 points). The parameters at each
+corner are listed below, from the model bench runs of the clean-clone CI
+run of section 4.
 
 ============================ =========== =========== =========== ===========
 Parameter                             tt   slow_cold    slow_hot    fast_hot
 ============================ =========== =========== =========== ===========
-bank A per code, fF                12.55       13.43       13.44       11.61
-bank B per code, fF                11.44       12.33       12.34       10.61
-bank B fixed part, fF              616.7       656.9       657.9       580.7
-node parasitic on VINT, fF         397.0       397.5       399.5       395.6
-I3 / I1 with leakage              1.0009      1.0000      1.0012      1.0681
-leakage off VINT, nA         LEAKAGE_TBD LEAKAGE_TBD LEAKAGE_TBD LEAKAGE_TBD
+bank A per code, fF                12.57       13.45       13.47       11.62
+bank B per code, fF                11.45       12.33       12.35       10.79
+bank B fixed part, fF              617.5       658.8       659.6       589.8
+node parasitic on VINT, fF         396.3       397.5       399.5       394.9
+mirror legs I3 / I1              0.99999     1.00000     0.99999     1.00000
+net I3 / I1 with leakage          1.0011      1.0000      1.0015      1.0871
+leakage, SW1 low, nA                1.38        0.05        1.42      110.05
+leakage, SW1 high, nA               1.47        0.13        1.42      109.83
 series switch Ron C, ns            0.198       1.743       0.663       0.074
 comparator offset, mV             -0.030      +0.119      +0.133      -1.166
 comparator aperture, ns           -0.005      +0.061      +0.001      +0.130
-window with start delay, ns       500.08      499.50      499.41      500.52
+window with start delay, ns       499.38      499.07      498.93      499.98
 sweep codes                     32 to 35    20 to 22    18 to 21    48 to 51
 tuning error, %                     2.56        3.10        2.57        2.75
 ============================ =========== =========== =========== ===========
@@ -310,22 +309,18 @@ the architecture sets for them, and this stays open (design review, case
 R4). The model carries the measured value, so its words still match the
 transistors there.
 
-The row I3 / I1 with leakage is taken by the mirror deck with VINT held at
-VCOMP. I1 is the current into VINT with SW1 low, and I3 the increase with
-SW1 high. This is not the mirror's ratio. It is the ratio of the two mirror
-legs plus the leakage that leaves VINT through the off minimum-length
-switches, which differs between the two states of SW1. At fast_hot a run of
-the mirror deck with device prints, whose run is not recorded in the
-project, gave 1.37626 and 1.37628 uA from the two legs (a ratio of
-1.00001), and 98.6 nA (SW1 low) and 110.2 nA (SW1 high) leaving VINT. I1
-therefore loses 98.6 nA and I3 the further 11.6 nA, and
-(1.37628 - 0.0116) / (1.37626 - 0.0986) gives the 1.068 of the table. The
-11.6 nA that depends on SW1 is not cancelled by the four phases.
-
-The model carries the leakage off VINT as its own term (the row leakage off
-VINT, with SW1 low and high), beside the legs' ratio. Before that term was
-added, the model used the ratio with leakage as measured and gave the
-transistors' code at every corner.
+The mirror deck holds VINT at VCOMP. With the mirror on it takes the net
+current into VINT with SW1 low (I1) and high (I1 + I3), and with the
+reference powered down it takes the leakage that leaves VINT through the off
+minimum-length switches, with SW1 low and high. The model carries that
+leakage as its own term, and the legs' own ratio as the mirror ratio, which
+is 1.00000 within 0.00001 at every corner. The row net I3 / I1 with leakage is the ratio
+that an earlier model took as the mirror's (1.068 at fast_hot). Until this
+release the deck left bank B's bit 5 units floating with SW1 low, where the
+master's select logic grounds them, and then read 98.6 nA with SW1 low
+against 110.2 nA with SW1 high at fast_hot. With the units grounded the two
+are 110.05 and 109.83 nA (the CI run of section 4), so the part that depends on SW1, which the four phases do
+not cancel, is 0.22 nA.
 
 The study of design changes that are not built (``python3 -m model.whatif``)
 is described in the design notes.

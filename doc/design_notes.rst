@@ -422,3 +422,13 @@ fast_hot), where the master's select logic grounds them. With the units
 grounded the leakage off VINT at fast_hot is 110.05 nA with SW1 low and
 109.83 nA with SW1 high (a run of the deck with the fix, outside CI), so the
 SW1-dependent part of about 11.6 nA came from the deck.
+
+The second clean-clone CI run (b5bb8e9) met every row, in 24.8 minutes of
+wall time and 157.5 CPU minutes. Its banks bench at tt had first stopped at
+5.259 us with the default sparse solver (timestep too small at the bias
+start-up node) and runs through on KLU. The select fault was not caught in
+it: at word 16 the fault gives bank B word 48, and at slow_cold and slow_hot
+that charge overruns the 500 ns window, so the row gives no value there
+rather than failing. A bench clock slow enough to keep that charge inside
+the window is the fix, and the fault is on the pending list until it is
+built.

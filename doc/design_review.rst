@@ -116,8 +116,9 @@ The third landing (commit d001794) was examined with a clean-clone CI run,
 Chebyshev, a DC deck of one bank switch at slow_cold, two-tone IM3 of the
 slave alone at each corner's calibrated word, and a reading of the circuits,
 the measurement code and the documents. None of these runs is recorded in
-the project, and their figures are given below as found. T1 and T6 are in
-progress. T2 to T5 and T7 are open, and no run covers them yet.
+the project, and their figures are given below as found. T1's wall time and
+T6 are fixed, T1's CPU time and T3's switch lengths stay open, and T2, T4,
+T5 and T7 are open with no run yet.
 
 Each case is listed below with its severity, its fix and the test or run
 that is to cover it.
@@ -125,18 +126,24 @@ that is to cover it.
 ==== ============================================== ======== ============================================================ =====================================================
 Case Failing case                                   Severity Fix                                                          Test or run
 ==== ============================================== ======== ============================================================ =====================================================
-T1   CI takes 97 min against the 30 aimed for       high     CI brought within 30 minutes with no check dropped (in       the final CI run's recorded time, and ``make bench-time``, which
-                                                             progress)                                                    prints the CPU time of calib and of the model bench
+T1   CI takes 97 min against the 30 aimed for       high     Dummy switches out of the core, a 23-code table deck in the  clean-clone CI run of b5bb8e9: 24.8 min wall,
+                                                             model bench, the select fault on the short banks bench,     157.5 CPU min, so the CPU time stays open (pending
+                                                             both configurations at once (design notes, section 12)       list); ``make bench-time`` prints calib's and the model's
 T2   Bank switches below threshold at slow_cold     high     Switches that conduct over the signal at slow_cold, and a    open, no run yet (the IM3 row at every corner)
                                                              project row for IM3 at -60 dBc
-T3   Leakage off VINT read as a mirror ratio        medium   The model carries the leakage as its own term (datasheet,    open, no run yet (the model's leakage term at every corner,
-                                                             section 9), and the master's switch lengths trade leakage    and the tuning error)
-                                                             against Ron C
+T3   Leakage off VINT read as a mirror ratio        medium   The model carries the leakage as its own term (datasheet,    the mirror deck's leakage at every corner in the model
+                                                             section 9). The mirror deck now grounds bank B with SW1      bench (CI run); the switch lengths are open
+                                                             low, as the master does, which removed most of the
+                                                             SW1-dependent part. The trade of switch length against
+                                                             Ron C is open
 T4   No input common-mode window at slow_cold       medium   A stated input common-mode window (VCM +-50 mV or wider)     open, no run yet (a recorded run with the source's common
                                                              held at slow_cold                                            mode 50 mV below and above VCM)
 T5   Ideal sources in four benches                  medium   Kit cells and the real next stages in those benches          open, no run yet (the four benches as changed)
-T6   Measurement code that no test checks           medium   Known-answer tests for each measurement (in progress)        new pytest tests of the measurement code under tests/, each
-                                                                                                                          of which must fail under its planted slip
+T6   Measurement code that no test checks           medium   Known-answer tests for each measurement, and the figures     pytest: tests/test_calib_post.py, test_model_run.py,
+                                                             that the decks computed moved into tested post scripts       test_review.py, test_loop_post.py, test_startup_post.py,
+                                                                                                                          test_core_post.py, test_waveform.py, test_core_table.py,
+                                                                                                                          test_master_windows.py, test_banks_post.py and the model
+                                                                                                                          and flow tests, each failing under its planted slip
 T7   Comparator offset beyond the model's sweep,    medium   A comparator offset within +-40 mV at three standard         open, no run yet (recorded mismatch runs of the comparator
      and the edge's spread at slow_cold                      deviations, and centring that keeps the slow_cold spread     deck with 30 samples or more, and of calib at slow_cold with
                                                              inside 5 %                                                   10 or more)

@@ -22,22 +22,19 @@ slave banks and powers the master down.
 ## 1. Results
 
 Every row of the specification is listed below at its worst corner, with its
-margin to the nearer limit. The figures are those of the rctune datasheet,
-section 4. The master core is simulated from its extracted
-layout (capacitance only) and every other cell from its schematic, so a
-transistor figure is marked "extracted core" when the run includes the core.
-The runs are `signoff sim` runs of this tree at tt, slow_cold, slow_hot and
-fast_hot (calib, loop, iref, bias and model benches, and calib's five
-fixed-seed mismatch samples at tt) and one run of the flow bench. The core
-DNL comes from the core deck inside the model bench. The rtl rows come from
-the clean-clone CI run of the same tree, which gave the same figure for every
-other row.
+margin to the nearer limit. Every figure was checked against the clean-clone
+CI run of commit b5bb8e9 (both configurations, four corners and five
+fixed-seed mismatch samples at tt), which gave the figures below, the same
+as the runs named in the last column. The master core is simulated from its
+extracted layout (capacitance only) and every other cell from its
+schematic, so a transistor figure is marked "extracted core" when the run
+includes the core.
 
 | Row | Limit | Worst | Where | Margin | Source | Run |
 |---|---|---|---|---|---|---|
 | ripple-band edge, every corner | 0.95 to 1.05 MHz | 0.969 MHz | slow_cold | 0.019 MHz | extracted core | sim calib, four corners |
 | ripple-band edge, typical | 0.95 to 1.05 MHz | 0.999 MHz | tt | 0.049 MHz | extracted core | sim calib, four corners |
-| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.025 MHz | tt sample 5 | 0.025 MHz | extracted core | sim calib, five samples |
+| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.025 MHz | tt sample 3 | 0.025 MHz | extracted core | sim calib, five samples |
 | attenuation at 4 MHz | 40 dB min | 55.56 dB | slow_hot | 15.56 dB | extracted core | sim calib, four corners |
 | input-referred noise (.noise estimate) | 150 uVrms max | 89.13 uVrms | slow_hot | 60.87 uVrms | extracted core | sim calib, four corners |
 | DONE after reset release | 30 us max | 27.95 us | tt | 2.05 us | extracted core | sim calib, four corners |
@@ -51,7 +48,8 @@ other row.
 | reference loop phase margin | 45 deg min | 68.94 deg | fast_hot | 23.94 deg | schematic | sim iref, four corners |
 | reference start-up | 2.0 us max | 1.57 us | slow_hot | 0.43 us | schematic | sim iref, four corners |
 | bias start-up | 10 us max | 2.00 us | tt | 8.00 us | schematic | sim bias, four corners |
-| core DNL (rct_tunecore) | 0.25 LSB max | 0.077 LSB | fast_hot | 0.173 LSB | extracted core | core deck in sim model, four corners |
+| core DNL (rct_tunecore) | 0.25 LSB max | 0.077 LSB | fast_hot | 0.173 LSB | extracted core | CI run, core bench, four corners |
+| bank B step against bank A (own row) | 0.8 to 1.2 | 0.929 | fast_hot | 0.129 | extracted core | CI run, banks bench, four corners |
 | tuning error, model sweep | 4 % max | 3.10 % | slow_cold | 0.90 % | model | sim model, four corners |
 | model against transistors | 2 % max | 0.00 % | every corner | 2.00 % | model, extracted core | sim model, four corners |
 | logic bench failures | 0 max | 0 | | 0 | RTL | clean-clone CI run |
@@ -83,9 +81,15 @@ review cases with their runs. The rctune noise budget splits the noise by
 source, and rctune crossing runs records the block benches at the crossing
 corners.
 
-One clean-clone run of .ci/run took CI_WALL_TBD minutes of wall time on
-eight cores and CI_CPU_TBD CPU minutes, against the 30 minutes aimed for.
-The planted model fault repeats the model bench at every corner.
+One clean-clone run of .ci/run on commit b5bb8e9 took 24.8
+minutes of wall time on eight cores and 157.5 CPU minutes (bash's time
+for the build and the tests, user plus sys). The wall time meets the 30
+minutes aimed for, and the CPU time misses the 120 minutes aimed for, so it
+is on the pending list with the benches' own times. Run by hand at tt on one
+thread, a calib run takes 7.8 CPU minutes, the model bench 10.3 and the core
+bench 5.4 (rctune design notes, section 12, and `make bench-time` for calib
+and the model bench). On a machine with two cores the same run needs about
+80 minutes.
 
 ## 2. Tools
 
@@ -100,10 +104,11 @@ is on the pending list.
 ## 3. Use
 
 The main job is a calibration at the typical corner, with the extracted
-master core and the schematics of the other cells. It runs for about
-CALIB_MIN_TBD minutes and prints the four phase words (m1 to m4), the code
-(code_expected), the ripple-band edge (edge_mhz) and DONE's time after reset
-release (done_us) first, then the other figures of the calib bench:
+master core and the schematics of the other cells. It runs for about 8
+minutes on one core and prints the latched word (code), the four phase words
+(m1 to m4), the ripple-band edge (edge_mhz) and DONE's time after reset
+release (done_us) among its first figures, then the other figures of the
+calib bench:
 
     make calib
 
