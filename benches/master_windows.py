@@ -16,8 +16,6 @@ sixth windows give the charge times at word 0.
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from calib_post import column, read_table  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -28,7 +26,6 @@ FIRST_FALL = 0.75e-6
 CONTROL_DELAY = 3.25e-9
 EDGE = 1e-9
 SAMPLE_BEFORE = 20e-9
-WORDS = 64
 START_WINDOWS = ((0, 0, 0),) * 4 + ((0, 1, 0),) * 2
 CHARGE_LOW_WINDOW = 4
 CHARGE_HIGH_WINDOW = 6
@@ -39,7 +36,7 @@ def fall(window):
 
 
 def stop_time(windows):
-    """Just past the sample of the last window's decision."""
+    """Just past where the logic would read the last window's decision."""
     return fall(len(windows) + 1) + 2 * SAMPLE_BEFORE
 
 
