@@ -22,6 +22,7 @@ from master_windows import window_charge  # noqa: E402
 from measure import MeasureError, check_run_log  # noqa: E402
 
 WINDOWS = {"low_0": 4, "low_16": 5, "high_16": 7, "high_0": 8}
+PERIOD = 1.5e-6  # banks.sp's CLK period, low for 1 us
 
 
 def step_ratio(charges):
@@ -37,7 +38,7 @@ def main():
     check_run_log(folder)
     table = read_table(os.path.join(folder, "banks_tran.txt"))
     vhalf = float(np.max(column(table, "v(vddt)"))) / 2
-    charges = {name: window_charge(table, window, vhalf)["charge_ns"] for name, window in WINDOWS.items()}
+    charges = {name: window_charge(table, window, vhalf, PERIOD)["charge_ns"] for name, window in WINDOWS.items()}
     for name, value in charges.items():
         print(f"charge_{name}_ns = {value:.4f}")
     print(f"step_ratio = {step_ratio(charges):.5f}")

@@ -31,8 +31,10 @@ CHARGE_LOW_WINDOW = 4
 CHARGE_HIGH_WINDOW = 6
 
 
-def fall(window):
-    return FIRST_FALL + (window - 1) * PERIOD
+def fall(window, period=PERIOD):
+    """CLK's n-th falling edge (window n opens after it), CLK high for the
+    first 0.5 us of each period after 0.25 us."""
+    return FIRST_FALL + (window - 1) * period
 
 
 def stop_time(windows):
@@ -57,19 +59,21 @@ def source_lines(windows, vdd):
 
 
 # ---------------------------------------------------------------- measurements
-def window_charge(table, window, vhalf):
+def window_charge(table, window, vhalf, period=PERIOD):
     """Charge time from the window's opening (CLKC falling) to VINT passing
-    VCOMP, the window's length, and the reset's release after the opening."""
+    VCOMP, the window's length, and the reset's release after the opening.
+    A bench with a longer CLK period, whose low time is the window, gives
+    that period."""
     time = list(table.values())[0]
     gate = column(table, "v(xtune.xmaster.clkc)")
-    opened = crossing_after(time, gate, vhalf, fall(window) - 0.15e-6, rising=False)
+    opened = crossing_after(time, gate, vhalf, fall(window, period) - 0.15e-6, rising=False)
     if opened is None:
         raise MeasureError(f"window {window} never opened")
     closed = crossing_after(time, gate, vhalf, opened + 0.15e-6, rising=True)
     released = crossing_after(time, column(table, "v(xtune.xmaster.rsti)"), vhalf, opened - 0.15e-6, rising=False)
     over = column(table, "v(xtune.xmaster.vint)") - column(table, "v(xtune.xmaster.vcomp)")
     crossed = crossing_after(time, over, 0.0, opened + 0.05e-6, rising=True)
-    if closed is None or released is None or crossed is None or crossed > fall(window + 1):
+    if closed is None or released is None or crossed is None or crossed > fall(window + 1, period):
         raise MeasureError(f"window {window}: no close, release or crossing of VCOMP")
     return {"charge_ns": (crossed - opened) * 1e9, "window_ns": (closed - opened) * 1e9,
             "release_ns": (released - opened) * 1e9}

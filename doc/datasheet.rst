@@ -85,10 +85,11 @@ the clean-clone CI run of commit b5bb8e9, which met every row below. The
 core DNL is the figure of the core bench that signoff/rct_tunecore.toml
 runs on the extracted core. In that run the planted faults miller_no_rz,
 truncate_round and layout_bit_swap were caught. The select fault
-(select_msb_swap) was not. With the fault the banks bench gives a step ratio
-of 1.87 at tt (a run with the fault outside CI), but at slow_cold and
-slow_hot the longer charge overruns the 500 ns window, so the row gives no
-value there instead of failing, and the fault stays on the pending list.
+(select_msb_swap) was not: at slow_cold and slow_hot its longer charge
+overran the banks bench's 500 ns window, so the row gave no value there
+instead of failing. The banks bench's window is now 1 us, and with the fault
+its step ratio at slow_cold is 1.886 against 0.8 to 1.2 (a run with the
+fault applied to a copy, outside CI; design notes, section 12).
 
 ================================== ===== ================ =========== ============ =========== =====================
 Row                                Bench Limit            Worst       Where        Margin      Source

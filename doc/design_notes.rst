@@ -396,14 +396,21 @@ and keep reltol=1e-4 and gear.
   from 4.7 to 1.8 minutes.
 - The planted select fault reran the whole model bench at every corner. It
   is now caught by the banks bench (the whole master at words 0 and 16 with
-  SW1 low and high, 8 windows, about 84 CPU seconds at tt), whose step ratio
-  is 0.964 at slow_cold and 0.963 at slow_hot, and 1.87 with the fault at
-  tt. Its first version stepped to word 32, which gave 0.961 at tt and 0.492
-  with the fault, but in the clean-clone CI run at slow_cold and slow_hot
-  VINT stayed below VCOMP through the window at word 32 (the master
-  calibrates near word 20 there), the reset never opened and the bench gave
-  no value, so the fault could catch nothing. Word 16 charges within the
-  window at every corner.
+  SW1 low and high, 8 windows). Its first version stepped to word 32, which
+  gave 0.961 at tt and 0.492 with the fault, but in the clean-clone CI run at
+  slow_cold and slow_hot VINT stayed below VCOMP through the window at word
+  32 (the master calibrates near word 20 there), the reset never opened and
+  the bench gave no value, so the fault could catch nothing. Word 16 charges
+  within the window at every corner, but the fault gives bank B word 48 at
+  word 16 with SW1 high, and in the clean-clone CI run of b5bb8e9 that charge
+  overran the 500 ns window at slow_cold and slow_hot, so the row gave no
+  value there rather than failing. The bench's clock is now low for 1 us of
+  a 1.5 us period (VINT's reset keeps its 0.5 us), so the window is 1 us.
+  At slow_cold (signoff sim banks, one thread) the charges are 317.3 ns
+  (word 0) and 436.3 ns (word 16) with SW1 low and 451.0 and 336.3 ns with
+  SW1 high, a step ratio of 0.964, in 98.6 CPU seconds (84 with the 1 us
+  clock); with the fault applied to a copy the same run gives 1.886, outside
+  0.8 to 1.2.
 - The two sign-off configurations run at once.
 
 A transistor calibration of the master from static controls was tried in
@@ -427,8 +434,5 @@ The second clean-clone CI run (b5bb8e9) met every row, in 24.8 minutes of
 wall time and 157.5 CPU minutes. Its banks bench at tt had first stopped at
 5.259 us with the default sparse solver (timestep too small at the bias
 start-up node) and runs through on KLU. The select fault was not caught in
-it: at word 16 the fault gives bank B word 48, and at slow_cold and slow_hot
-that charge overruns the 500 ns window, so the row gives no value there
-rather than failing. A bench clock slow enough to keep that charge inside
-the window is the fix, and the fault is on the pending list until it is
-built.
+it, for the window overrun described above, which the bench's 1.5 us clock
+removes.

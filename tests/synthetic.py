@@ -93,11 +93,14 @@ def table_transient(slots, charges, releases, lag_a=None, lag_b=None, stop=None)
 
 
 # ---------------------------------------------------------------- master deck
-def master_transient(charges, decided, opening=9.42e-9, closing=7.15e-9, releases=None, stop=None):
+def master_transient(charges, decided, opening=9.42e-9, closing=7.15e-9, releases=None, stop=None,
+                     period=master_windows.PERIOD):
     """Lines of the master deck's wrdata file for windows 1 to n.
 
-    CLKC falls opening after each falling edge of CLK and rises closing after
-    the next rising one, so window n lasts 500 ns + closing - opening; either
+    CLK is high for 0.5 us from 0.25 us plus one period a window and low for
+    the rest of the period. CLKC falls opening after each falling edge of CLK
+    and rises closing after the next rising one, so window n lasts the low
+    time + closing - opening; either
     can be one delay for every window or a list of one for each. The
     reset opens releases[n - 1] after the window opens, VINT reaches VCOMP
     charges[n - 1] after it and is reset 3 ns after the later of the crossing
@@ -111,12 +114,12 @@ def master_transient(charges, decided, opening=9.42e-9, closing=7.15e-9, release
     clk, clkc, rsti, vint, cmp = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, VDD)], [(0.0, 0.0)], [(0.0, 0.0)]
     clkc += edge(0.0, 0.25e-6 + closing[0], VDD)
     for index in range(count + 2):
-        rise = 0.25e-6 + index * 1e-6
+        rise = 0.25e-6 + index * period
         clk += [(rise, 0.0), (rise + RAMP, VDD), (rise + 0.5e-6, VDD), (rise + 0.5e-6 + RAMP, 0.0)]
     level = 0.0
     for window in range(1, count + 2):
-        opened = master_windows.fall(window) + opening[window - 1]
-        closed = master_windows.fall(window) + 0.5e-6 + closing[window - 1]
+        opened = master_windows.fall(window, period) + opening[window - 1]
+        closed = master_windows.fall(window, period) + period - 0.5e-6 + closing[window - 1]
         clkc += edge(VDD, opened, 0.0) + edge(0.0, closed, VDD)
         if window > count:
             continue

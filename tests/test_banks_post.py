@@ -14,10 +14,12 @@ import banks_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NS = 1e-9
-STOP = 8.8e-6
+STOP = 12.8e-6
+PERIOD = 1.5e-6  # banks.sp: CLK high 0.5 us, low (the window) 1 us
 
-# windows 1 to 8 of the banks deck: settle, word 0 and 16 with SW1 low, settle, word 16 and 0 with SW1 high
-CHARGES_NS = [305.0, 301.5, 290.25, 283.5, 475.5, 481.0, 488.4, 294.4]
+# windows 1 to 8 of the banks deck: settle, word 0 and 16 with SW1 low, settle, word 16 and 0 with SW1 high;
+# window 6's charge runs past 500 ns, as the select fault's word 48 does at the slow corners
+CHARGES_NS = [305.0, 301.5, 290.25, 283.5, 475.5, 681.0, 488.4, 294.4]
 CHARGES = {"low_0": 283.5, "low_16": 475.5, "high_16": 488.4, "high_0": 294.4}
 
 
@@ -43,12 +45,14 @@ def test_step_ratio_without_a_low_step_fails(low_16):
 def write_banks(folder, charges_ns=CHARGES_NS, stop=STOP, log=CLEAN_LOG):
     (folder / "run.log").write_text(log)
     decided = [True] * len(charges_ns)
-    write_table(folder / "banks_tran.txt", master_transient([value * NS for value in charges_ns], decided, stop=stop))
+    write_table(folder / "banks_tran.txt", master_transient([value * NS for value in charges_ns], decided, stop=stop,
+                                                                    period=PERIOD))
 
 
 def test_banks_post_script(tmp_path):
-    """Fails on windows 3, 4, 6 and 7 (a window early) or 5, 6, 8 and 9, and
-    on windows 7 and 8 swapped."""
+    """Fails on windows 3, 4, 6 and 7 (a window early) or 5, 6, 8 and 9, on
+    windows 7 and 8 swapped and on the windows taken at the master deck's
+    1 us period in place of the deck's 1.5 us."""
     write_banks(tmp_path)
     status, figures = run_post("banks_post.py", tmp_path)
     assert status == 0
@@ -61,12 +65,12 @@ def test_banks_post_script(tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing", "no_log", "fallback", "garbled", "no_column", "short", "no_step"])
 def test_banks_post_script_fails(tmp_path, damage):
-    """The short run ends at 8.0 us, before window 8's crossing, and with no
+    """The short run ends at 11.5 us, before window 8's crossing, and with no
     step word 16 charges with SW1 low as long as word 0."""
     charges = list(CHARGES_NS)
     if damage == "no_step":
         charges[4] = 283.5
-    write_banks(tmp_path, charges, stop=8.0e-6 if damage == "short" else STOP,
+    write_banks(tmp_path, charges, stop=11.5e-6 if damage == "short" else STOP,
                 log=FALLBACK_LOG if damage == "fallback" else CLEAN_LOG)
     path = tmp_path / "banks_tran.txt"
     if damage == "missing":
