@@ -14,12 +14,15 @@ rctune core: master core DNL from the charge time, and plate lag at the compare 
 * core, and code 0 about 0.35 us there.
 * At slow_cold the series switches are nearly off when VINT reaches VCOMP,
 * so the ramp bends there: against a 1 ns step, a 10 ns step moved single
-* code steps by 0.03 LSB and a 5 ns step by 0.006 LSB.
+* code steps by 0.03 LSB and a 5 ns step by 0.006 LSB. The step probe below
+* shortens the steps near each crossing of VCOMP, so the ramps take up to
+* 20 ns between: against 5 ns throughout, every charge time at slow_cold
+* moved by 23 ps or less (0.003 LSB) and the run took 286 in place of 321 s.
 .param shortest = 0.55u
 .param longest  = 1u
 .param rel  = 80n
 .param edge = 1n
-.param tmax = 5n
+.param tmax = 20n
 
 * ---------------------------------------------------------------- supplies
 vdda  vdda  0  {vdd}
@@ -84,6 +87,16 @@ rrst  rst_s  rsti  20k
 crst  rsti   0  100f
 .model sflag sw vt=0.02 vh=0.005 ron=1k roff=1e12
 .model swin  sw vt={vdd/2} vh=0.1 ron=200k roff=1e12
+
+* ---------------------------------------------------------------- step probe
+* An ideal switch that no node of the circuit sees, controlled by 30 times
+* VINT - VCOMP. ngspice limits the step as a switch's control nears its
+* threshold (by 0.75 of the gap plus 50 mV, here 1.7 mV of VINT), so the
+* time points close in on each crossing that the delays are read from.
+bprobe probe 0 v = 30 * (v(vint) - v(vcomp))
+sprobe pa 0 probe 0 sprobe
+rpa    pa 0 1meg
+.model sprobe sw vt=0 vh=0 ron=1k roff=1e12
 
 * ---------------------------------------------------------------- core
 xdut  vddt 0 vg vcas vr1 vcomp vint rsti sw1 sw1n
