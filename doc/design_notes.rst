@@ -412,6 +412,15 @@ and keep reltol=1e-4 and gear.
   clock); with the fault applied to a copy the same run gives 1.886, outside
   0.8 to 1.2.
 - The two sign-off configurations run at once.
+- The core bench's largest step went from 5 to 20 ns, with a step probe: an
+  ideal switch that no node of the circuit sees, controlled by 30 times
+  VINT - VCOMP, so that ngspice shortens the steps as each charge nears
+  VCOMP. At slow_cold (signoff sim core, one thread, outside CI) every charge
+  time moved by 23 ps or less (0.003 LSB), the DNL went from 0.06809 to
+  0.06810 LSB, and the run took 286 in place of 321 s, with 21,937 accepted
+  points in place of 34,266. At tt it took 321 in place of 358 s (DNL 0.06980
+  against 0.06983 LSB). The points that 20 ns steps save are cheap ones on
+  the ramps; the cost lies at the slot edges.
 
 A transistor calibration of the master from static controls was tried in
 place of the logic: each phase's SAR was replayed on the trial words that
@@ -422,6 +431,46 @@ the threshold (VINT - VCOMP = -0.00 mV at the compare edge). Both phases move
 together, since the offset is near zero, so the final word moves by two
 codes and the edge by about 2.5 %, beyond the agreement row. The model bench
 keeps the calibration through the logic, which the calib bench also uses.
+
+Three further changes were tried by hand, outside CI, and not kept:
+
+- Control edges of 20 ns in place of 1 ns in the core bench (the reset
+  holds VINT for 80 ns after each slot starts): 282 against 286 s at
+  slow_cold, and the DNL with SW1 high moved from 0.0681 to 0.0661 LSB.
+- A largest step of 20 ns in the model bench's comparator deck: 44 against
+  83 s, but the two flip points moved by 24 and 6 uV (offset -0.045 against
+  -0.030 mV), and the master at tt meets VCOMP within 5 uV in phases 3 and 4,
+  so the deck keeps 5 ns.
+- ngspice's truncation tolerance in the decks that run the logic. A
+  profile with ngspice's rusage of the model bench's master deck (six
+  windows from sources) showed why the decks that calibrate through the
+  logic take about twice the time points per window of the decks that drive
+  the master from sources (the model bench's tune deck 733 against 383):
+  with any XSPICE device in a circuit, ngspice lowers trtol from its default
+  7 to 1 for the whole circuit (its log says "Reducing trtol to 1 for xspice
+  'A' devices"). The master deck alone took 2,666 accepted and 1,005
+  rejected points and 14,182 Newton iterations in 79 s of analysis. With an
+  adc_bridge on a constant node, a dac_bridge on a pull-up, or both added,
+  it took 4,634 accepted points; with both, 1,835 rejected points and 21,192
+  iterations in 111 s. The calib and tune decks therefore run at trtol=1, every other bench
+  at 7. A calib run at tt with ngspice's `set xtrtol=7`, which restores the
+  default there, took 327 in place of 466 CPU seconds (13,983 accepted
+  points in place of 23,739) and gave the same word, phase words, edge,
+  noise, DONE time and filter power; CLKD's delays moved by 20 ps, the
+  window error from 0.0146 to 0.0151 ns and the master's current off from
+  16.79 to 16.77 nA. It is not kept, because it loosens the
+  truncation tolerance at which these two decks run, and the calib, model
+  and CI CPU times stay on the pending list.
+
+Without that change the calib run at tt takes 466 CPU seconds and the model
+bench 595 (`make bench-time` on this machine, nothing else running; in the
+model bench the tune deck takes 333 s, the table deck 122, the master deck
+66, the comparator deck 60, the mirror deck 4 and the rest 4). At these tt
+figures the nine calib runs (four corners and five mismatch samples) take
+about 70 CPU minutes, the tune decks of the four model bench runs 22, the
+four core bench runs 21 and the eight banks runs (four corners for its row,
+four for the select fault) 12: about 125 CPU minutes before any other bench
+runs, against the 120 aimed for.
 
 The mirror deck of the model grounded none of bank B's bit 5 units with SW1
 low (both of its switches were off, so the plates floated at 41.7 mV at
