@@ -81,15 +81,12 @@ fast_hot (ff, 1.32 V, 85 C, bcs), and the mismatch samples are five
 fixed-seed samples at tt. The master core is simulated from its extracted
 layout (capacitance only) and every other cell from its schematic, so the
 transistor figures are labelled "extracted core". The figures are those of
-the clean-clone CI run of commit b5bb8e9, which met every row below. The
+the clean-clone CI run of commit 5299c11, which met every row below. The
 core DNL is the figure of the core bench that signoff/rct_tunecore.toml
-runs on the extracted core. In that run the planted faults miller_no_rz,
-truncate_round and layout_bit_swap were caught. The select fault
-(select_msb_swap) was not: at slow_cold and slow_hot its longer charge
-overran the banks bench's 500 ns window, so the row gave no value there
-instead of failing. The banks bench's window is now 1 us, and with the fault
-its step ratio at slow_cold is 1.886 against 0.8 to 1.2 (a run with the
-fault applied to a copy, outside CI; design notes, section 12).
+runs on the extracted core. In that run all four planted faults were
+caught: miller_no_rz, truncate_round, layout_bit_swap and the select fault
+(select_msb_swap), which the banks bench catches at every corner now that
+its charge window is 1 us (design notes, section 12).
 
 ================================== ===== ================ =========== ============ =========== =====================
 Row                                Bench Limit            Worst       Where        Margin      Source

@@ -485,3 +485,10 @@ wall time and 157.5 CPU minutes. Its banks bench at tt had first stopped at
 start-up node) and runs through on KLU. The select fault was not caught in
 it, for the window overrun described above, which the bench's 1.5 us clock
 removes.
+
+The third clean-clone CI run (5299c11, with the banks bench's 1.5 us clock
+and the core bench's step probe) met every row and caught all four planted
+faults, the select fault among them, in 26.1 minutes of wall time and 162.5
+CPU minutes. rct_tunecore's rows took 495 s (658 s before), rctune's rows
+1,371 s and its faults 178 s. The banks bench's longer run added more CPU
+time than the core bench's probe saved.

@@ -126,9 +126,10 @@ that is to cover it.
 ==== ============================================== ======== ============================================================ =====================================================
 Case Failing case                                   Severity Fix                                                          Test or run
 ==== ============================================== ======== ============================================================ =====================================================
-T1   CI takes 97 min against the 30 aimed for       high     Dummy switches out of the core, a 23-code table deck in the  clean-clone CI run of b5bb8e9: 24.8 min wall,
-                                                             model bench, the select fault on the short banks bench,     157.5 CPU min, so the CPU time stays open (pending
+T1   CI takes 97 min against the 30 aimed for       high     Dummy switches out of the core, a 23-code table deck in the  clean-clone CI run of 5299c11: 26.1 min wall,
+                                                             model bench, the select fault on the short banks bench,      162.5 CPU min, so the CPU time stays open (pending
                                                              both configurations at once (design notes, section 12)       list); ``make bench-time`` prints calib's and the model's
+                                                                                                                          CPU time
 T2   Bank switches below threshold at slow_cold     high     Switches that conduct over the signal at slow_cold, and a    open, no run yet (the IM3 row at every corner)
                                                              project row for IM3 at -60 dBc
 T3   Leakage off VINT read as a mirror ratio        medium   The model carries the leakage as its own term (datasheet,    the mirror deck's leakage at every corner in the model

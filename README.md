@@ -23,7 +23,7 @@ slave banks and powers the master down.
 
 Every row of the specification is listed below at its worst corner, with its
 margin to the nearer limit. Every figure was checked against the clean-clone
-CI run of commit b5bb8e9 (both configurations, four corners and five
+CI run of commit 5299c11 (both configurations, four corners and five
 fixed-seed mismatch samples at tt), which gave the figures below, the same
 as the runs named in the last column. The master core is simulated from its
 extracted layout (capacitance only) and every other cell from its
@@ -49,7 +49,7 @@ includes the core.
 | reference start-up | 2.0 us max | 1.57 us | slow_hot | 0.43 us | schematic | sim iref, four corners |
 | bias start-up | 10 us max | 2.00 us | tt | 8.00 us | schematic | sim bias, four corners |
 | core DNL (rct_tunecore) | 0.25 LSB max | 0.077 LSB | fast_hot | 0.173 LSB | extracted core | CI run, core bench, four corners |
-| bank B step against bank A (own row) | 0.8 to 1.2 | 0.929 | fast_hot | 0.129 | extracted core | CI run, banks bench, four corners |
+| bank B step against bank A (own row) | 0.8 to 1.2 | 0.928 | fast_hot | 0.128 | extracted core | CI run, banks bench, four corners |
 | tuning error, model sweep | 4 % max | 3.10 % | slow_cold | 0.90 % | model | sim model, four corners |
 | model against transistors | 2 % max | 0.00 % | every corner | 2.00 % | model, extracted core | sim model, four corners |
 | logic bench failures | 0 max | 0 | | 0 | RTL | clean-clone CI run |
@@ -81,15 +81,18 @@ review cases with their runs. The rctune noise budget splits the noise by
 source, and rctune crossing runs records the block benches at the crossing
 corners.
 
-One clean-clone run of .ci/run on commit b5bb8e9 took 24.8
-minutes of wall time on eight cores and 157.5 CPU minutes (bash's time
-for the build and the tests, user plus sys). The wall time meets the 30
-minutes aimed for, and the CPU time misses the 120 minutes aimed for, so it
-is on the pending list with the benches' own times. Run by hand at tt on one
-thread, a calib run takes 7.8 CPU minutes, the model bench 10.3 and the core
-bench 5.4 (rctune design notes, section 12, and `make bench-time` for calib
-and the model bench). On a machine with two cores the same run needs about
-80 minutes.
+One clean-clone run of .ci/run on commit 5299c11 took 26.1 minutes of wall
+time on eight cores and 162.5 CPU minutes (bash's time for the build and the
+tests, user plus sys; both configurations SIGNOFF PASS, every planted fault
+caught). The wall time meets the 30 minutes aimed for, and the CPU time
+misses the 120 minutes aimed for, so it is on the pending list with the
+benches' own times. Run by hand at tt on one thread with nothing else
+running, `make bench-time` gave 466 CPU seconds (7.8 minutes) for a calib
+run and 595 (9.9 minutes) for the model bench; the core bench took 321 s
+(5.4 minutes, signoff sim core). The decks that calibrate through the logic
+run at the truncation tolerance trtol=1 to which ngspice lowers its default
+of 7 for circuits with XSPICE devices (rctune design notes, section 12). On
+a machine with two cores the same run needs about 85 minutes.
 
 ## 2. Tools
 
