@@ -18,7 +18,7 @@ STOP = 12.8e-6
 PERIOD = 1.5e-6  # banks.sp: CLK high 0.5 us, low (the window) 1 us
 
 # windows 1 to 8 of the banks deck: settle, word 0 and 16 with SW1 low, settle, word 16 and 0 with SW1 high;
-# window 6's charge runs past 500 ns, as the select fault's word 48 does at the slow corners
+# window 6 (not measured) charges past 500 ns, so its crossing must stay inside its own 1 us window
 CHARGES_NS = [305.0, 301.5, 290.25, 283.5, 475.5, 681.0, 488.4, 294.4]
 CHARGES = {"low_0": 283.5, "low_16": 475.5, "high_16": 488.4, "high_0": 294.4}
 
@@ -61,6 +61,19 @@ def test_banks_post_script(tmp_path):
                        "charge_high_16_ns": pytest.approx(488.4, abs=1e-4),
                        "charge_high_0_ns": pytest.approx(294.4, abs=1e-4),
                        "step_ratio": pytest.approx(194.0 / 192.0, abs=1e-5)}
+
+
+def test_banks_post_script_charge_past_500_ns(tmp_path):
+    """Bank B at word 48, which the select fault gives at word 16 with SW1
+    high, charges for about 680 ns at the slow corners: inside the deck's
+    1 us window it is measured, where a 500 ns window would leave it out."""
+    charges = list(CHARGES_NS)
+    charges[6] = 681.0
+    write_banks(tmp_path, charges)
+    status, figures = run_post("banks_post.py", tmp_path)
+    assert status == 0
+    assert figures["charge_high_16_ns"] == pytest.approx(681.0, abs=1e-4)
+    assert figures["step_ratio"] == pytest.approx((681.0 - 294.4) / 192.0, abs=1e-5)
 
 
 @pytest.mark.parametrize("damage", ["missing", "no_log", "fallback", "garbled", "no_column", "short", "no_step"])
