@@ -15,14 +15,14 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 all: netlists cosim layout
 
 # ---------------------------------------------------------------- xschem netlists
-# xschem exits 1 with no netlist where HOME has no .xschem folder, and with
-# a non-zero status after warnings, so the fresh netlist itself is checked.
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so the
+# folder is made first. The fresh netlist is checked as well as the status.
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
-	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -qi '^\.subckt $*' $@ && grep -qi '^\.ends' $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ---------------------------------------------------------------- layout

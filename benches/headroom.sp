@@ -30,6 +30,12 @@ xd3 d3 0 vdda 0 sg13g2_buf_1
 xd2 d2 0 vdda 0 sg13g2_buf_1
 xd1 d1 0 vdda 0 sg13g2_buf_1
 xd0 d0 0 vdda 0 sg13g2_buf_1
+xdn5 dn5 0 vdda 0 sg13g2_inv_1
+xdn4 dn4 0 vdda 0 sg13g2_inv_1
+xdn3 dn3 0 vdda 0 sg13g2_inv_1
+xdn2 dn2 0 vdda 0 sg13g2_inv_1
+xdn1 dn1 0 vdda 0 sg13g2_inv_1
+xdn0 dn0 0 vdda 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------- source at VCM, load
 * vcmoff moves the source's common mode away from VCM for the sweep.
@@ -42,7 +48,8 @@ cloadn outn 0 1p
 rload  outp outn 100k
 
 * ---------------------------------------------------------------- filter
-xf vdda 0 inp inn outp outn vcm vbn d5 d4 d3 d2 d1 d0 rct_filter
+xf vdda 0 inp inn outp outn vcm vbn d5 d4 d3 d2 d1 d0
++ dn5 dn4 dn3 dn2 dn1 dn0 rct_filter
 
 * ---------------------------------------------------------------- DC start
 * loop's guesses, Newton limit and shunt for the slave's operating point

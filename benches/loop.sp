@@ -19,6 +19,12 @@ XD3 d3 word vdda 0 sg13g2_buf_1
 XD2 d2 word vdda 0 sg13g2_buf_1
 XD1 d1 word vdda 0 sg13g2_buf_1
 XD0 d0 word vdda 0 sg13g2_buf_1
+XDN5 dn5 word vdda 0 sg13g2_inv_1
+XDN4 dn4 word vdda 0 sg13g2_inv_1
+XDN3 dn3 word vdda 0 sg13g2_inv_1
+XDN2 dn2 word vdda 0 sg13g2_inv_1
+XDN1 dn1 word vdda 0 sg13g2_inv_1
+XDN0 dn0 word vdda 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------- source and load
 * The source common mode copies VCM, as a driver with its own CMFB would,
@@ -33,18 +39,19 @@ RLOAD  outp outn 100k
 
 * ---------------------------------------------------------------- CMFB injections
 * The common-mode loop closes inside each op-amp, so no break at its output
-* can open it. Each op-amp takes VCM through a copy that can carry an
-* injection, and its sense node VSENSE takes a current.
-EVCMA vcmxa 0 vcm 0 1
-VCMA  vcma vcmxa dc 0 ac 0
-EVCMB vcmxb 0 vcm 0 1
-VCMB  vcmb vcmxb dc 0 ac 0
+* can open it. Each op-amp takes VCM from the bias cell through a series
+* source that can carry an injection, and its sense node VSENSE takes a
+* current.
+VCMA  vcma vcm dc 0 ac 0
+VCMB  vcmb vcm dc 0 ac 0
 IVSA  0 xoa.vsense dc 0 ac 0
 IVSB  0 xob.vsense dc 0 ac 0
 
 * ---------------------------------------------------------------- biquad A
-XNA inp inn xap xan oap oan vgap vgan 0 d5 d4 d3 d2 d1 d0 rct_net_a
-XOA vdda 0 vgap vgan yap yan vcma vbn d5 d4 d3 d2 d1 d0 rct_opamp
+XNA inp inn xap xan oap oan vgap vgan vdda 0 d5 d4 d3 d2 d1 d0
++ dn5 dn4 dn3 dn2 dn1 dn0 rct_net_a
+XOA vdda 0 vgap vgan yap yan vcma vbn d5 d4 d3 d2 d1 d0
++ dn5 dn4 dn3 dn2 dn1 dn0 rct_opamp
 CWOAP oap 0 40f
 CWOAN oan 0 40f
 
@@ -55,8 +62,10 @@ IJAP 0 oap dc 0 ac 0
 IJAN 0 oan dc 0 ac 0
 
 * ---------------------------------------------------------------- biquad B
-XNB oap oan xbp xbn outp outn vgbp vgbn 0 d5 d4 d3 d2 d1 d0 rct_net_b
-XOB vdda 0 vgbp vgbn ybp ybn vcmb vbn d5 d4 d3 d2 d1 d0 rct_opamp
+XNB oap oan xbp xbn outp outn vgbp vgbn vdda 0 d5 d4 d3 d2 d1 d0
++ dn5 dn4 dn3 dn2 dn1 dn0 rct_net_b
+XOB vdda 0 vgbp vgbn ybp ybn vcmb vbn d5 d4 d3 d2 d1 d0
++ dn5 dn4 dn3 dn2 dn1 dn0 rct_opamp
 
 VJBP outp ybp dc 0 ac 0
 VJBN outn ybn dc 0 ac 0
@@ -155,9 +164,9 @@ foreach word 0 63
 
     * ------------------------------------------------------------ CMFB loop
     * The CMFB loop closes inside the op-amp. Its return ratio at the gate of
-    * the sense pair comes from two runs, one on the VCM copy and one with a
-    * current into VSENSE. loop_post.py combines it with the common-mode
-    * output break.
+    * the sense pair comes from two runs, one on the series source in VCM and
+    * one with a current into VSENSE. loop_post.py combines it with the
+    * common-mode output break.
     if $stage = 1
       alter vcma acmag = 1
     else
@@ -181,7 +190,7 @@ foreach word 0 63
     * ------------------------------------------------------------ data
     * One file for each op-amp and word (loop_a_0.txt to loop_b_63.txt).
     * The prefix names the run: dmv, dmi, cmv and cmi for the two injections
-    * in each mode, vcm for the VCM copy and sense for VSENSE.
+    * in each mode, vcm for the VCM series source and sense for VSENSE.
     if $stage = 1
       set amp = a
       let dmv_xp = {$dmv}.v(oap)

@@ -20,8 +20,8 @@ AMPS = ("a", "b")
 WORDS = (0, 63)
 
 # Prefixes name the run: dmv and dmi are the differential voltage and current
-# injections, cmv and cmi the common-mode ones, vcm the run on the VCM copy and
-# sense the current into VSENSE. x is the network side of the break, y the
+# injections, cmv and cmi the common-mode ones, vcm the run on the series
+# source in VCM and sense the current into VSENSE. x is the network side of the break, y the
 # op-amp side, g the op-amp input, j the current through the break source.
 DIFFERENTIAL = ("dmv_xp", "dmv_xn", "dmv_yp", "dmv_yn", "dmv_gp", "dmv_gn", "dmi_jp", "dmi_jn")
 COMMON = ("cmv_xp", "cmv_xn", "cmv_yp", "cmv_yn", "cmi_jp", "cmi_jn",
@@ -66,7 +66,7 @@ def cmfb_gate(vectors):
     """Return ratio of the CMFB loop at the gate of the sense pair.
 
     The loop closes inside the op-amp, so no break at its output opens it.
-    The run on the VCM copy gives the path B = VSENSE / VLD, the current into
+    The run on the series source in VCM gives the path B = VSENSE / VLD, the current into
     VSENSE gives the pair's own gain A = VLD / VSENSE, and the ratio is -A B.
     """
     path = vectors["vcm_vsense"] / vectors["vcm_vld"]

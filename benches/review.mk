@@ -65,3 +65,28 @@ SPREAD_OUT := $(REVIEW_OUT)/spread_code32
 spread-code32: netlists
 	signoff sim $(REVIEW) slave_code32 --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 4 --out $(SPREAD_OUT)/corners
 	signoff sim $(REVIEW) slave_code32 --corner tt --samples 5 -j 4 --out $(SPREAD_OUT)/mismatch
+
+# ---------------------------------------------------------------- input common-mode window
+# The linearity bench at slow_cold with the driver's common mode 50 mV below
+# VCM, at VCM and 50 mV above.
+CM_OUT := $(REVIEW_OUT)/cm_window
+
+.PHONY: cm-window
+cm-window: netlists
+	signoff sim signoff/rctune.toml linearity --corner slow_cold --samples 0 \
+	  --at cm_offset=-0.05,0,0.05 -j 3 --out $(CM_OUT)
+
+# ---------------------------------------------------------------- second mismatch draw
+# Seed 7 draws other samples than CI's: 30 of the comparator deck at tt and
+# 10 whole calibrations at slow_cold (about 90 CPU minutes).
+MISMATCH_OUT  := $(REVIEW_OUT)/mismatch
+MISMATCH_SEED := 7
+
+.PHONY: mismatch-comparator mismatch-calib
+mismatch-comparator: netlists
+	signoff sim $(REVIEW) comparator --corner tt --samples 30 --seed $(MISMATCH_SEED) -j 6 \
+	  --out $(MISMATCH_OUT)/comparator
+
+mismatch-calib: all
+	signoff sim signoff/rctune.toml calib --corner slow_cold --samples 10 --seed $(MISMATCH_SEED) -j 8 \
+	  --out $(MISMATCH_OUT)/calib_slow_cold

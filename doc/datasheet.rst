@@ -27,7 +27,9 @@ The control logic (rct_ctrl, SystemVerilog) runs a 6-bit SAR in each phase,
 computes the final word, latches it into the slave banks and powers the
 master down. The op-amps' bias comes from a constant-gm cell on rppd and
 their Miller capacitors are banks on the same word, so their bandwidth
-tracks the tuned RC.
+tracks the tuned RC. Every slave and Miller bank unit is switched by a
+transmission gate (an NMOS on the word bit and a PMOS on its complement),
+because an NMOS alone is below threshold at VCM at ss, 1.08 V and -20 C.
 
 2. Operation
 ============
@@ -61,7 +63,7 @@ Pin         Dir    Function
 VDDA        supply filter, bias and code drivers, 1.08 to 1.32 V
 VDDT        supply master and its drivers, at the level of VDDA
 VSS         ground
-INP, INN    in     differential input at VCM, 4.95 kohm per side, source 100 ohm or less
+INP, INN    in     differential input, common mode VCM +-50 mV, 4.95 kohm per side, source 100 ohm or less
 OUTP, OUTN  out    differential output, DC gain 4, load up to 1 pF per side and 100 kohm differential
 VCM         out    VDDA / 2 from an rppd divider, decoupled, reference only (no DC load)
 CLK         in     tuning clock, 1 MHz, 50 % duty

@@ -492,3 +492,50 @@ faults, the select fault among them, in 26.1 minutes of wall time and 162.5
 CPU minutes. rct_tunecore's rows took 495 s (658 s before), rctune's rows
 1,371 s and its faults 178 s. The banks bench's longer run added more CPU
 time than the core bench's probe saved.
+
+13. Bank switches over the signal
+=================================
+
+- Every slave and Miller bank unit was a cmim unit behind one sg13_lv NMOS
+  of 1.3u/0.13u with its gate on VDDA and its channel at VCM. At ss, 1.08 V
+  and -20 C that device is below threshold there (DC decks of single
+  devices): 113 kohm at 0.54 V, 492 kohm at 0.58 V and 2.35 Mohm at
+  0.62 V. The linearity bench at slow_cold, with the slave at the word whose
+  edge is nearest 1.0 MHz (word 20), gave two-tone IM3 of -58.2 dBc and THD
+  of -54.5 dB.
+- The same decks compared the candidates over 0.36 to 0.72 V at slow_cold.
+  An NMOS whose bulk follows its source is 24 kohm at 0.54 V but still
+  224 kohm at 0.62 V. A transmission gate with the PMOS bulk on VDDA peaks
+  at one level and falls on both sides: 82 kohm at 0.56 V for a PMOS of
+  1.3u, 57 kohm at 0.54 V for 2.6u. A PMOS in a well tied to the signal
+  node would put about 1 pF of well on each of biquad B's X nodes, a lower
+  common mode needs a new op-amp input stage, and a boosted gate rail needs
+  a pump clock near the band.
+- Every bank unit is now a transmission gate of the NMOS 1.3u/0.13u on the
+  word bit and a PMOS 1.3u/0.13u on its complement, bulk on VDDA, so a
+  unit's Ron C is 0.80 ns or less at every level at slow_cold. The
+  complement lines come from six sg13g2_inv_4 on VDDA beside the word
+  drivers.
+- The review of this choice (design review, section 5) measured the first
+  plan's PMOS of 2.6u. Its junctions cost op-amp A 10 deg of loop margin at
+  word 0 and moved the C1 banks' step per code. The PMOS is 1.3u.
+- With the transmission gates the calibrated edges fell by 1.4 to 1.7 % at
+  tt, slow_hot and fast_hot and stayed at slow_cold, where the NMOS had left
+  part of every bank open. The slave's fixed part went from 44.5 to 43 units
+  per n (42 units and four quarter units). Calib runs at the four corners
+  then gave 1.002, 0.990, 1.015 and 0.995 MHz at the master's unchanged
+  words 34, 22, 19 and 51, against 0.999, 0.969, 1.009 and 0.995 before.
+- At slow_cold op-amp A's tail left saturation once the driver's common mode
+  was 45 mV below VCM (a DC sweep of the linearity bench's source, 31 mV
+  above saturation at VCM, 3.9 mV below it at -50 mV). A tail biased from a
+  diode of its own at a quarter of VBL's density stopped every operating
+  point of the linearity bench from converging, and so did the same branch
+  at half and at equal density, although the last is the same circuit. The
+  input pair now sits in an isolated p-well on NTAIL, so that it has no
+  body effect. The tail is then 50 mV above saturation at VCM and 11 mV at
+  VCM - 50 mV. With the isolation n-well on VDDA its 1.08 pF to the p-well
+  cut op-amp A's common-mode margin to 39.9 deg at ff, 1.08 V and -20 C. On
+  NTAIL it adds 77 fF, and that margin is 56.7 deg.
+- The linearity bench's operating point at VCM - 50 mV failed Newton, gmin
+  and source stepping with op-amp A's tail guessed at 0.2 V. The guess now
+  follows the driver's common mode.

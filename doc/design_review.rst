@@ -196,3 +196,32 @@ The calibrated responses held against an ideal 0.5 dB Chebyshev at the same
 edge. Attenuation at 4 MHz was 55.6 to 56.5 dB against 55.9 to 57.1 dB for
 the ideal, ripple 0.51 to 0.56 dB, and DC gain 11.67 to 11.71 dB against
 12.04 dB, because the 100 ohm rppd source is about 125 ohm with its heads.
+
+6. Review of the bank switches
+==============================
+
+The choice of transmission gates for the bank switches (design notes,
+section 13) was examined before it was built, against the specification and
+the changed plan, with DC, AC and loop decks on copies of the cells. The plan
+then had a PMOS of 2.6u. Each failing case is listed below with its fix and
+the run that covers it.
+
+==== ============================================== ======== ============================================================ =====================================================
+Case Failing case                                   Severity Fix                                                          Test or run
+==== ============================================== ======== ============================================================ =====================================================
+B1   The C1 banks' step per code rises against the   medium   PMOS of 1.3u in place of 2.6u. The slave's fixed part          calib edge at every corner and in the mismatch samples
+     master's, because an on unit's switch hangs on           re-centred from the four corners' calib runs (44.5 to 43      (rows edge, edge_mismatch, edge_3pct), and the model's
+     the other X node (1.044 to 1.095 of a unit for           units per n). The master keeps its NMOS switches, so the      slave table at every corner (row model_agreement)
+     the 2.6u gate against 1.008 to 1.027), so one            remaining tracking term is measured, in the slave table
+     fixed offset leaves -2.0 to +1.3 % of C1 over            that the model takes at every corner
+     codes 17 to 48
+B2   The Miller banks' PMOS costs op-amp A 10 deg    medium   PMOS of 1.3u                                                  loop bench at every corner (rows opamp_a_pm, opamp_b_pm,
+     at word 0 (69.1 to 59.6 deg at slow_cold) and                                                                          cmfb_a_pm, cmfb_b_pm); ff, 1.08 V and -20 C by hand
+     GBW at word 63 (101 to 66 MHz)                                                                                         (design notes, section 13)
+B3   The loop bench finds no operating point at ff,  low      A PMOS of 1.3u. The loop bench converges there with no        loop bench at ff, 1.08 V and -20 C by hand:
+     1.08 V and -20 C with the 2.6u gates                     transient fallback                                            op_fallbacks 0
+==== ============================================== ======== ============================================================ =====================================================
+
+The reviewer also found the transmission gate's resistance within 57 kohm
+for the 2.6u PMOS from 0 V to VDDA at eleven corners and crossings, the worst
+at ss, 1.08 V and -20 C, and every other corner at 25 kohm or less.

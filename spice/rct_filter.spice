@@ -14,7 +14,8 @@ xr A B VSS rppd w=1e-6 l=19e-6 b=0 m=1
 * pre-distorted for the op-amp, whose GBW tracks the tuned RC.
 * C1 is split into two banks of opposite orientation, so that both X nodes
 * see the same switch junctions.
-.subckt rct_net_a INP INN XP XN OUTP OUTN VGP VGN VSS D5 D4 D3 D2 D1 D0
+.subckt rct_net_a INP INN XP XN OUTP OUTN VGP VGN VDDA VSS
++ D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0
 xr1p  INP  XP   VSS rct_runit
 xr1n  INN  XN   VSS rct_runit
 
@@ -36,10 +37,10 @@ xr3n2 R3N1 R3N2 VSS rct_runit
 xr3n3 R3N2 VGN  VSS rct_runit
 xr3n4 R3N2 VGN  VSS rct_runit
 
-xc1p XP   XN  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=19
-xc1n XN   XP  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=19
-xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=6
-xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=6
+xc1p XP   XN  VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=19
+xc1n XN   XP  VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=19
+xc2p OUTN VGP VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=6
+xc2n OUTP VGN VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=6
 
 * wire estimates
 cwxp XP  VSS 30f
@@ -50,7 +51,8 @@ cwgn VGN VSS 10f
 
 * ---------------------------------------------------------------- biquad B network
 * R1 and R2 1.33 units each (one unit and a parallel triple), R3 6 units
-.subckt rct_net_b INP INN XP XN OUTP OUTN VGP VGN VSS D5 D4 D3 D2 D1 D0
+.subckt rct_net_b INP INN XP XN OUTP OUTN VGP VGN VDDA VSS
++ D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0
 xr1p1 INP  R1P  VSS rct_runit
 xr1p2 R1P  XP   VSS rct_runit
 xr1p3 R1P  XP   VSS rct_runit
@@ -82,10 +84,10 @@ xr3n4 R3N3 R3N4 VSS rct_runit
 xr3n5 R3N4 R3N5 VSS rct_runit
 xr3n6 R3N5 VGN  VSS rct_runit
 
-xc1p XP   XN  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=45
-xc1n XN   XP  VSS D5 D4 D3 D2 D1 D0 rct_fbank n=45
-xc2p OUTN VGP VSS D5 D4 D3 D2 D1 D0 rct_fbank n=1
-xc2n OUTP VGN VSS D5 D4 D3 D2 D1 D0 rct_fbank n=1
+xc1p XP   XN  VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=45
+xc1n XN   XP  VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=45
+xc2p OUTN VGP VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=1
+xc2n OUTP VGN VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_fbank n=1
 
 * wire estimates
 cwxp XP  VSS 30f
@@ -95,13 +97,14 @@ cwgn VGN VSS 10f
 .ends rct_net_b
 
 * ---------------------------------------------------------------- filter
-.subckt rct_filter VDDA VSS INP INN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0
+.subckt rct_filter VDDA VSS INP INN OUTP OUTN VCM VBN
++ D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0
 
-xna INP INN XAP XAN OAP OAN VGAP VGAN VSS D5 D4 D3 D2 D1 D0 rct_net_a
-xoa VDDA VSS VGAP VGAN OAP OAN VCM VBN D5 D4 D3 D2 D1 D0 rct_opamp
+xna INP INN XAP XAN OAP OAN VGAP VGAN VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_net_a
+xoa VDDA VSS VGAP VGAN OAP OAN VCM VBN D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_opamp
 
-xnb OAP OAN XBP XBN OUTP OUTN VGBP VGBN VSS D5 D4 D3 D2 D1 D0 rct_net_b
-xob VDDA VSS VGBP VGBN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0 rct_opamp
+xnb OAP OAN XBP XBN OUTP OUTN VGBP VGBN VDDA VSS D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_net_b
+xob VDDA VSS VGBP VGBN OUTP OUTN VCM VBN D5 D4 D3 D2 D1 D0 DN5 DN4 DN3 DN2 DN1 DN0 rct_opamp
 
 * wire estimates, op-amp A to biquad B
 cwoap OAP VSS 40f

@@ -19,6 +19,12 @@ C {ipin.sym} -600 0 0 0 {name=p11 lab=D3}
 C {ipin.sym} -600 60 0 0 {name=p12 lab=D2}
 C {ipin.sym} -600 120 0 0 {name=p13 lab=D1}
 C {ipin.sym} -600 180 0 0 {name=p14 lab=D0}
+C {ipin.sym} -600 240 0 0 {name=p15 lab=DN5}
+C {ipin.sym} -600 300 0 0 {name=p16 lab=DN4}
+C {ipin.sym} -600 360 0 0 {name=p17 lab=DN3}
+C {ipin.sym} -600 420 0 0 {name=p18 lab=DN2}
+C {ipin.sym} -600 480 0 0 {name=p19 lab=DN1}
+C {ipin.sym} -600 540 0 0 {name=p20 lab=DN0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MB2 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {local PMOS bias, 10 uA from VBN} -20 -450 0 0 0.2 0.2 {}
@@ -401,10 +407,10 @@ C {lab_pin.sym} 20 -500 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 -500 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 400 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 560 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 400 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 220 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 400 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 400 0 1 {name=l5 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 580 220 0 1 {name=l6 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 860 400 0 1 {name=l7 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 860 220 0 1 {name=l8 sig_type=std_logic lab=NTAIL}
 C {lab_pin.sym} 580 -320 0 1 {name=l9 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 -320 0 1 {name=l10 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 860 -320 0 1 {name=l11 sig_type=std_logic lab=VDDA}
@@ -516,3 +522,69 @@ C {lab_pin.sym} 4140 -80 0 0 {name=l116 sig_type=std_logic lab=VLD}
 C {lab_pin.sym} 4300 -80 0 0 {name=l117 sig_type=std_logic lab=VSENSE}
 C {lab_pin.sym} -200 -700 0 0 {name=l118 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -200 700 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1150 0 0 {name=MPPD0 w=1.3u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 1120 0 1 {name=lpP0s sig_type=std_logic lab=NCPD0}
+C {lab_pin.sym} 800 1180 0 1 {name=lpP0d sig_type=std_logic lab=NZP}
+C {lab_pin.sym} 760 1150 0 0 {name=lpP0g sig_type=std_logic lab=DN0}
+C {lab_pin.sym} 800 1150 0 1 {name=lpP0b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1150 0 0 {name=MPPD1 w=1.3u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1120 0 1 {name=lpP1s sig_type=std_logic lab=NCPD1}
+C {lab_pin.sym} 1060 1180 0 1 {name=lpP1d sig_type=std_logic lab=NZP}
+C {lab_pin.sym} 1020 1150 0 0 {name=lpP1g sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1060 1150 0 1 {name=lpP1b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1150 0 0 {name=MPPD2 w=1.3u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 1120 0 1 {name=lpP2s sig_type=std_logic lab=NCPD2}
+C {lab_pin.sym} 1320 1180 0 1 {name=lpP2d sig_type=std_logic lab=NZP}
+C {lab_pin.sym} 1280 1150 0 0 {name=lpP2g sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 1320 1150 0 1 {name=lpP2b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1150 0 0 {name=MPPD3 w=1.3u l=0.13u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1120 0 1 {name=lpP3s sig_type=std_logic lab=NCPD3}
+C {lab_pin.sym} 1580 1180 0 1 {name=lpP3d sig_type=std_logic lab=NZP}
+C {lab_pin.sym} 1540 1150 0 0 {name=lpP3g sig_type=std_logic lab=DN3}
+C {lab_pin.sym} 1580 1150 0 1 {name=lpP3b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1150 0 0 {name=MPPD4 w=1.3u l=0.13u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1840 1120 0 1 {name=lpP4s sig_type=std_logic lab=NCPD4}
+C {lab_pin.sym} 1840 1180 0 1 {name=lpP4d sig_type=std_logic lab=NZP}
+C {lab_pin.sym} 1800 1150 0 0 {name=lpP4g sig_type=std_logic lab=DN4}
+C {lab_pin.sym} 1840 1150 0 1 {name=lpP4b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1150 0 0 {name=MPPD5 w=1.3u l=0.13u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1120 0 1 {name=lpP5s sig_type=std_logic lab=NCPD5}
+C {lab_pin.sym} 2100 1180 0 1 {name=lpP5d sig_type=std_logic lab=NZP}
+C {lab_pin.sym} 2060 1150 0 0 {name=lpP5g sig_type=std_logic lab=DN5}
+C {lab_pin.sym} 2100 1150 0 1 {name=lpP5b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1650 0 0 {name=MPND0 w=1.3u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 1620 0 1 {name=lpN0s sig_type=std_logic lab=NCND0}
+C {lab_pin.sym} 800 1680 0 1 {name=lpN0d sig_type=std_logic lab=NZN}
+C {lab_pin.sym} 760 1650 0 0 {name=lpN0g sig_type=std_logic lab=DN0}
+C {lab_pin.sym} 800 1650 0 1 {name=lpN0b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1650 0 0 {name=MPND1 w=1.3u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1620 0 1 {name=lpN1s sig_type=std_logic lab=NCND1}
+C {lab_pin.sym} 1060 1680 0 1 {name=lpN1d sig_type=std_logic lab=NZN}
+C {lab_pin.sym} 1020 1650 0 0 {name=lpN1g sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1060 1650 0 1 {name=lpN1b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1650 0 0 {name=MPND2 w=1.3u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 1620 0 1 {name=lpN2s sig_type=std_logic lab=NCND2}
+C {lab_pin.sym} 1320 1680 0 1 {name=lpN2d sig_type=std_logic lab=NZN}
+C {lab_pin.sym} 1280 1650 0 0 {name=lpN2g sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 1320 1650 0 1 {name=lpN2b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1650 0 0 {name=MPND3 w=1.3u l=0.13u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1620 0 1 {name=lpN3s sig_type=std_logic lab=NCND3}
+C {lab_pin.sym} 1580 1680 0 1 {name=lpN3d sig_type=std_logic lab=NZN}
+C {lab_pin.sym} 1540 1650 0 0 {name=lpN3g sig_type=std_logic lab=DN3}
+C {lab_pin.sym} 1580 1650 0 1 {name=lpN3b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1650 0 0 {name=MPND4 w=1.3u l=0.13u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1840 1620 0 1 {name=lpN4s sig_type=std_logic lab=NCND4}
+C {lab_pin.sym} 1840 1680 0 1 {name=lpN4d sig_type=std_logic lab=NZN}
+C {lab_pin.sym} 1800 1650 0 0 {name=lpN4g sig_type=std_logic lab=DN4}
+C {lab_pin.sym} 1840 1650 0 1 {name=lpN4b sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1650 0 0 {name=MPND5 w=1.3u l=0.13u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X as=0.442p ad=0.442p ps=3.28u pd=3.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2100 1620 0 1 {name=lpN5s sig_type=std_logic lab=NCND5}
+C {lab_pin.sym} 2100 1680 0 1 {name=lpN5d sig_type=std_logic lab=NZN}
+C {lab_pin.sym} 2060 1650 0 0 {name=lpN5g sig_type=std_logic lab=DN5}
+C {lab_pin.sym} 2100 1650 0 1 {name=lpN5b sig_type=std_logic lab=VDDA}
+T {complement PMOS beside each switch, bulk on VDDA, keeps the unit on above VCM at slow_cold} 680 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 440 820 0 0 {name=DISO model=isolbox l=20u w=30u spiceprefix=X}
+C {lab_pin.sym} 440 760 0 0 {name=li1 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 440 820 0 0 {name=li2 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 440 880 0 0 {name=li3 sig_type=std_logic lab=VSS}
+T {input pair in its own p-well on NTAIL, so that no body effect raises its threshold and the tail stays saturated 50 mV below VCM at slow_cold. The isolation n-well is on NTAIL too, because on VDDA its 1 pF to the p-well cost the CMFB loop 20 deg} 380 920 0 0 0.2 0.2 {}

@@ -45,6 +45,14 @@ iramp 0 vint dc 0 pwl(0 0 1 0)
 xcomp vddt vss vint vcomp clkc sw2 sw2n pd out rsti rct_comp
 xcmp  cmp out vddt vss sg13g2_buf_2
 
+* ---------------------------------------------------------------- coarse sweep
+* +-30 mV in 21 decisions covers the corners' offsets. A mismatch draw sets
+* a wider sweep with as fine a step.
+.param coarse_half   = 30m
+.param coarse_cycles = 21
+.csparam coarse_half_v   = {coarse_half}
+.csparam coarse_cycles_v = {coarse_cycles}
+
 * ---------------------------------------------------------------- solver
 .option klu rshunt=1e12
 .nodeset v(out)=0 v(xcomp.outb)={vdd}
@@ -116,7 +124,7 @@ foreach swap 0 1
   let fit_b = slope_nom*400.5n
   let correction = 1
   let center = 0
-  let half = 30m
+  let half = coarse_half_v
   let pass = 0
   let ok = 1
   let ncyc = 2
@@ -225,14 +233,14 @@ foreach swap 0 1
     * ---------------------------------------------------------------- next sweep
     * Sweep 0 only places the others. It sets the current for the nominal
     * slope, VCOMP in 500 ns, because the kit capacitor moves by 10 % over the
-    * corners, and the coarse sweep then spans +-30 mV around VCOMP.
+    * corners, and the coarse sweep then spans coarse_half around VCOMP.
     let fit_a = (vint_e[ncyc] - vint_e[1])/(delay[ncyc] - delay[1])
     let fit_b = vint_e[1] - fit_a*delay[1]
     let correction = 1
     if pass eq 0
       let correction = slope_nom/(slope_sum/ncyc)
       let iramp_a = iramp_a*correction
-      let ncyc = 21
+      let ncyc = coarse_cycles_v
     else
       let center = (lo + hi)/2
       let half = 0.6*(hi - lo)

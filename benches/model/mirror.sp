@@ -56,11 +56,15 @@ xdut  vddt 0 vg vcas vr1 vcomp vint rsti sw1 sw1n
 +     b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
 +     bf bfn  rct_tunecore
 
-* VINT follows VCOMP, so the current through evint is the one that charges
-* the banks at the moment of comparison. For the leakage, evint's gain goes
-* to 0 and vmid holds VINT at the level that VCOMP had with the mirror on.
-evint vint mid vcomp 0 1
-vmid  mid  0   dc 0
+* ---------------------------------------------------------------- VINT hold
+* vhold holds VINT through about 1 kohm of rppd. The control block trims
+* vhold until VINT sits at the level it needs, so the current into vsense
+* is the one that charges the banks at the moment of comparison. The current
+* is read at VINT's end of the resistor because rppd leaks about 2 pA to the
+* substrate there, which is not VINT's own leakage.
+vhold  hold    0     dc {vdd*25/54}
+xrhold hold    sense 0  rppd w=1u l=4u b=0 m=1
+vsense vint    sense 0
 
 .option itl1=500 rshunt=1e12
 .nodeset v(vg)={vdd-0.5} v(vr1)={vdd/3} v(vcomp)={vdd/2} v(vbn)=0.35
@@ -72,9 +76,18 @@ set num_threads=1
 optran 1 1 1 0 1u 0
 
 * ---------------------------------------------------------------- mirror on, SW1 low
+* One trim of vhold brings VINT to VCOMP within a few uV, because the
+* mirror's output resistance is far above that of the hold path.
 op
-let i_net = i(evint)
+repeat 1
+  let next = v(hold) + v(vcomp) - v(vint)
+  alter vhold dc = $&next
+  op
+end
+let i_net = i(vsense)
 let vc = v(vcomp)
+let held = v(vint)
+set on_low = $curplot
 
 * ---------------------------------------------------------------- mirror on, SW1 high
 alter vsw1 dc = $&supply
@@ -84,19 +97,32 @@ alter vbfn dc = 0
 alter vb5 dc = $&supply
 alter vbn5 dc = 0
 op
-let i_net = i(evint)
+repeat 1
+  let next = v(hold) + v(vcomp) - v(vint)
+  alter vhold dc = $&next
+  op
+end
+let i_net = i(vsense)
+let vc = v(vcomp)
+let held = v(vint)
+set on_high = $curplot
 
 * ---------------------------------------------------------------- mirror off, SW1 high
 * Powering the reference down pulls VG to VDDT, so both legs are off and
-* what evint still carries is the leakage off VINT.
+* what vhold still carries is the leakage off VINT, held at the level that
+* VCOMP had with the mirror on.
 alter ven dc = 0
 alter venb dc = $&supply
-alter evint gain = 0
-alter vmid dc = $&op1.vc
 op
-let i_net = i(evint)
+repeat 1
+  let next = v(hold) + {$on_low}.vc - v(vint)
+  alter vhold dc = $&next
+  op
+end
+let i_net = i(vsense)
 let held = v(vint)
 let gate = v(vg)
+set off_high = $curplot
 
 * ---------------------------------------------------------------- mirror off, SW1 low
 * Every select goes back to its first value.
@@ -107,23 +133,36 @@ alter vbfn dc = $&supply
 alter vb5 dc = 0
 alter vbn5 dc = $&supply
 op
-let i_net = i(evint)
+repeat 1
+  let next = v(hold) + {$on_low}.vc - v(vint)
+  alter vhold dc = $&next
+  op
+end
+let i_net = i(vsense)
 let held = v(vint)
 let gate = v(vg)
+set off_low = $curplot
 
 * ---------------------------------------------------------------- checks
-* The alter passes VCOMP with six digits, so the held level is checked to
-* 10 uV. A failed check ends the run with a nonzero exit.
+* The alter passes its level with six digits, so the held level is checked
+* to 10 uV. A failed check ends the run with a nonzero exit.
 let bad = 0
-if (op1.i_net <= 0) | (op2.i_net <= op1.i_net)
+let i_low = {$on_low}.i_net
+let i_high = {$on_high}.i_net
+let vc = {$on_low}.vc
+if (i_low <= 0) | (i_high <= i_low)
   let bad = bad + 1
   echo "mirror: the legs deliver no current into VINT"
 end
-if (abs(op3.held - op1.vc) > 1e-5) | (abs(op4.held - op1.vc) > 1e-5)
+if (abs({$on_low}.held - vc) > 1e-5) | (abs({$on_high}.held - {$on_high}.vc) > 1e-5)
+  let bad = bad + 1
+  echo "mirror: VINT is not held at VCOMP with the mirror on"
+end
+if (abs({$off_high}.held - vc) > 1e-5) | (abs({$off_low}.held - vc) > 1e-5)
   let bad = bad + 1
   echo "mirror: VINT is not held at VCOMP with the mirror off"
 end
-if (supply - op3.gate > 0.01) | (supply - op4.gate > 0.01)
+if (supply - {$off_high}.gate > 0.01) | (supply - {$off_low}.gate > 0.01)
   let bad = bad + 1
   echo "mirror: the mirror gate is not off with the reference powered down"
 end
@@ -132,19 +171,23 @@ if bad > 0
 end
 
 * ---------------------------------------------------------------- figures
-* i3_over_i1 is the ratio of the net currents, with the leakage folded in.
-* The model takes the legs' own ratio from the leakage figures below.
-let i1_ua = op1.i_net * 1e6
-let i13_ua = op2.i_net * 1e6
-let i3_over_i1 = (op2.i_net - op1.i_net) / op1.i_net
-let vcomp_v = op1.vc
-let leak_low_na = -op4.i_net * 1e9
-let leak_high_na = -op3.i_net * 1e9
+* The net currents carry the leakage of their SW1 state. i3_over_i1 is the
+* legs' own ratio, with each state's leakage added back.
+let leak_low = -{$off_low}.i_net
+let leak_high = -{$off_high}.i_net
+let i1_ua = i_low * 1e6
+let i13_ua = i_high * 1e6
+let i3_over_i1 = (i_high + leak_high - i_low - leak_low) / (i_low + leak_low)
+let vcomp_v = vc
+let leak_low_na = leak_low * 1e9
+let leak_high_na = leak_high * 1e9
+let leak_sw1_na = (leak_high - leak_low) * 1e9
 echo "i1_ua = $&i1_ua"
 echo "i13_ua = $&i13_ua"
 echo "i3_over_i1 = $&i3_over_i1"
 echo "vcomp_v = $&vcomp_v"
 echo "leak_low_na = $&leak_low_na"
 echo "leak_high_na = $&leak_high_na"
+echo "leak_sw1_na = $&leak_sw1_na"
 .endc
 .end

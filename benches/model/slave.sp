@@ -39,12 +39,24 @@ xdrv3 d3 l3 vdda vss sg13g2_buf_4
 xdrv2 d2 l2 vdda vss sg13g2_buf_4
 xdrv1 d1 l1 vdda vss sg13g2_buf_4
 xdrv0 d0 l0 vdda vss sg13g2_buf_4
+xdrvn5 dn5 l5 vdda vss sg13g2_inv_4
+xdrvn4 dn4 l4 vdda vss sg13g2_inv_4
+xdrvn3 dn3 l3 vdda vss sg13g2_inv_4
+xdrvn2 dn2 l2 vdda vss sg13g2_inv_4
+xdrvn1 dn1 l1 vdda vss sg13g2_inv_4
+xdrvn0 dn0 l0 vdda vss sg13g2_inv_4
 cw_d5 d5 vss 50f
 cw_d4 d4 vss 50f
 cw_d3 d3 vss 50f
 cw_d2 d2 vss 50f
 cw_d1 d1 vss 50f
 cw_d0 d0 vss 50f
+cw_dn5 dn5 vss 50f
+cw_dn4 dn4 vss 50f
+cw_dn3 dn3 vss 50f
+cw_dn2 dn2 vss 50f
+cw_dn1 dn1 vss 50f
+cw_dn0 dn0 vss 50f
 
 * ---------------------------------------------------------------- input, 100 ohm per side at VCM
 ecm  cm_s  0 vcm 0 1
@@ -54,7 +66,8 @@ xrinp inp_s inp rppd_100
 xrinn inn_s inn rppd_100
 
 * ---------------------------------------------------------------- slave
-xfilter vdda vss inp inn outp outn vcm vbn d5 d4 d3 d2 d1 d0 rct_filter
+xfilter vdda vss inp inn outp outn vcm vbn d5 d4 d3 d2 d1 d0
++ dn5 dn4 dn3 dn2 dn1 dn0 rct_filter
 
 * ---------------------------------------------------------------- output load
 xcloadp outp 0 cap_cmim_1p

@@ -5,12 +5,14 @@ rctune model table: master core charge times at the codes that fix its table
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/netlist/rct_bias.spice
 .include $ROOT/build/netlist/rct_iref.spice
+.include $ROOT/build/netlist/rct_comp.spice
 
 * ---------------------------------------------------------------- timing
-* The word, SW1 and the reset window are piecewise-linear sources that the
-* bench script writes from its schedule of codes, one slot each.
+* The word, SW1 and the comparator clock are piecewise-linear sources that
+* the bench script writes from its schedule of codes, one slot each.
 .param tstop = 1u
 .param tcal  = 1u
 .param tmax  = 5n
@@ -18,58 +20,90 @@ rctune model table: master core charge times at the codes that fix its table
 * ---------------------------------------------------------------- supplies
 vdda  vdda  0  {vdd}
 vddt  vddt  0  {vdd}
-vdl   vdl   0  {vdd}
-ven   en    0  {vdd}
-venb  enb   0  0
+vpd   pd    0  0
+vsw2  sw2   0  0
+
+* ---------------------------------------------------------------- enables
+xen   en    pd   vddt 0  sg13g2_inv_1
+xenb  enb   en   vddt 0  sg13g2_inv_1
+xsw2n sw2n  sw2  vddt 0  sg13g2_inv_1
 
 * ---------------------------------------------------------------- reference
 xbias  vdda 0 vbn vcm ibt  rct_bias
 xiref  vddt 0 ibt en enb vg vr1 vcomp vcas  rct_iref
 
-* ---------------------------------------------------------------- word, SW1 and reset window
-* va0 to va5, vsw1 and vwin come from the bench script.
+* ---------------------------------------------------------------- word, SW1 and clock
+* The bench script's sources va0 to va5, vsw1 and vwin drive the word on a0
+* to a5, SW1 on sw1 and the clock on win. Each reaches its gates through
+* 100 ohm of rppd, so the nets that the core sees are named sa0, san0, sb0,
+* sbn0 and so on.
+xrm0  a0    m0    0  rppd w=2.6u l=1u b=0 m=1
+xrm1  a1    m1    0  rppd w=2.6u l=1u b=0 m=1
+xrm2  a2    m2    0  rppd w=2.6u l=1u b=0 m=1
+xrm3  a3    m3    0  rppd w=2.6u l=1u b=0 m=1
+xrm4  a4    m4    0  rppd w=2.6u l=1u b=0 m=1
+xrm5  a5    m5    0  rppd w=2.6u l=1u b=0 m=1
+xrsw1 sw1   msw1  0  rppd w=2.6u l=1u b=0 m=1
 
 * ---------------------------------------------------------------- select logic of rct_master
-* Ideal gates stand in for the kit cells, as in the core bench.
-bsw1n sw1n  0  v = {vdd} - v(sw1)
-bbf   bf    0  v = v(sw1)
-bbfn  bfn   0  v = {vdd} - v(sw1)
-ban0  an0   0  v = {vdd} - v(a0)
-ban1  an1   0  v = {vdd} - v(a1)
-ban2  an2   0  v = {vdd} - v(a2)
-ban3  an3   0  v = {vdd} - v(a3)
-ban4  an4   0  v = {vdd} - v(a4)
-ban5  an5   0  v = {vdd} - v(a5)
-bb0   b0    0  v = v(a0) * v(sw1) / {vdd}
-bb1   b1    0  v = v(a1) * v(sw1) / {vdd}
-bb2   b2    0  v = v(a2) * v(sw1) / {vdd}
-bb3   b3    0  v = v(a3) * v(sw1) / {vdd}
-bb4   b4    0  v = v(a4) * v(sw1) / {vdd}
-bb5   b5    0  v = v(a5) * v(sw1) / {vdd}
-bbn0  bn0   0  v = {vdd} - v(b0)
-bbn1  bn1   0  v = {vdd} - v(b1)
-bbn2  bn2   0  v = {vdd} - v(b2)
-bbn3  bn3   0  v = {vdd} - v(b3)
-bbn4  bn4   0  v = {vdd} - v(b4)
-bbn5  bn5   0  v = {vdd} - v(b5)
+xsw1n ssw1n msw1      vddt 0  sg13g2_inv_1
+xbf   sbf   msw1      vddt 0  sg13g2_buf_4
+xbfn  sbfn  msw1      vddt 0  sg13g2_inv_4
 
-* ---------------------------------------------------------------- reset
-* RSTI is held while the window is high and closes again as soon as VINT
-* passes VCOMP, so that the mirror never leaves saturation.
-sset  vdl    flag  vint vcomp  sflag
-sclr  flag   0     win  0      swin
-cflag flag   0  20f
-brst  rst_s  0  v = max(v(flag), v(win))
-rrst  rst_s  rsti  20k
-crst  rsti   0  100f
-.model sflag sw vt=0.02 vh=0.005 ron=1k roff=1e12
-.model swin  sw vt={vdd/2} vh=0.1 ron=200k roff=1e12
+xa0   sa0   m0        vddt 0  sg13g2_buf_4
+xa1   sa1   m1        vddt 0  sg13g2_buf_4
+xa2   sa2   m2        vddt 0  sg13g2_buf_4
+xa3   sa3   m3        vddt 0  sg13g2_buf_4
+xa4   sa4   m4        vddt 0  sg13g2_buf_4
+xa5   sa5   m5        vddt 0  sg13g2_buf_4
+xan0  san0  m0        vddt 0  sg13g2_inv_4
+xan1  san1  m1        vddt 0  sg13g2_inv_4
+xan2  san2  m2        vddt 0  sg13g2_inv_4
+xan3  san3  m3        vddt 0  sg13g2_inv_4
+xan4  san4  m4        vddt 0  sg13g2_inv_4
+xan5  san5  m5        vddt 0  sg13g2_inv_4
+
+xbs0  sbs0  m0 msw1   vddt 0  sg13g2_nand2_1
+xb0   sb0   sbs0      vddt 0  sg13g2_inv_4
+xbn0  sbn0  sbs0      vddt 0  sg13g2_buf_4
+xbs1  sbs1  m1 msw1   vddt 0  sg13g2_nand2_1
+xb1   sb1   sbs1      vddt 0  sg13g2_inv_4
+xbn1  sbn1  sbs1      vddt 0  sg13g2_buf_4
+xbs2  sbs2  m2 msw1   vddt 0  sg13g2_nand2_1
+xb2   sb2   sbs2      vddt 0  sg13g2_inv_4
+xbn2  sbn2  sbs2      vddt 0  sg13g2_buf_4
+xbs3  sbs3  m3 msw1   vddt 0  sg13g2_nand2_1
+xb3   sb3   sbs3      vddt 0  sg13g2_inv_4
+xbn3  sbn3  sbs3      vddt 0  sg13g2_buf_4
+xbs4  sbs4  m4 msw1   vddt 0  sg13g2_nand2_1
+xb4   sb4   sbs4      vddt 0  sg13g2_inv_4
+xbn4  sbn4  sbs4      vddt 0  sg13g2_buf_4
+xbs5  sbs5  m5 msw1   vddt 0  sg13g2_nand2_1
+xb5   sb5   sbs5      vddt 0  sg13g2_inv_4
+xbn5  sbn5  sbs5      vddt 0  sg13g2_buf_4
+
+* ---------------------------------------------------------------- comparator clock
+* The window is high for the first 80 ns of each slot, and it reaches CLKC
+* through the inverters that drive CLKD in the macro and the master's clock
+* gate.
+xrclk   win   clk  0  rppd w=2.6u l=1u b=0 m=1
+cin_clk clk   0  10f
+xckn    clkn  clk        vddt 0  sg13g2_inv_1
+xckd    clkd  clkn       vddt 0  sg13g2_inv_2
+cw_clkd clkd  0  20f
+xclk    clkc  clkd en    vddt 0  sg13g2_and2_1
+
+* ---------------------------------------------------------------- comparator and reset
+* RSTI comes from rct_comp as in the master, as in the core bench. VINT is
+* held reset from the decision on each rising edge of CLKC until CLKC falls.
+xcomp vddt 0 vint vcomp clkc sw2 sw2n pd out rsti  rct_comp
+xcmp  cmp   out       vddt 0  sg13g2_buf_2
 
 * ---------------------------------------------------------------- core
-xdut  vddt 0 vg vcas vr1 vcomp vint rsti sw1 sw1n
-+     a0 a1 a2 a3 a4 a5 an0 an1 an2 an3 an4 an5
-+     b0 b1 b2 b3 b4 b5 bn0 bn1 bn2 bn3 bn4 bn5
-+     bf bfn  rct_tunecore
+xdut  vddt 0 vg vcas vr1 vcomp vint rsti msw1 ssw1n
++     sa0 sa1 sa2 sa3 sa4 sa5 san0 san1 san2 san3 san4 san5
++     sb0 sb1 sb2 sb3 sb4 sb5 sbn0 sbn1 sbn2 sbn3 sbn4 sbn5
++     sbf sbfn  rct_tunecore
 
 * ---------------------------------------------------------------- calibration
 * An ideal capacitor on VINT, zero in the sweep and set by alter in the two
@@ -79,8 +113,19 @@ xdut  vddt 0 vg vcas vr1 vcomp vint rsti sw1 sw1n
 .param ccal_value = 160f
 ccal  vint  0  0
 
+* ---------------------------------------------------------------- DC start
+* The clock is high at the start, and the comparator's latch is set to the
+* decision that VINT is below VCOMP, which holds VINT reset.
 .option itl1=500 rshunt=1e12
 .nodeset v(vg)={vdd-0.5} v(vr1)={vdd/3} v(vcomp)={vdd/2} v(vbn)=0.35
+.nodeset v(en)={vdd} v(enb)=0 v(sw2n)={vdd} v(clk)={vdd} v(clkn)=0 v(clkd)={vdd} v(clkc)={vdd}
+.nodeset v(m0)=0 v(m1)=0 v(m2)=0 v(m3)=0 v(m4)=0 v(m5)=0 v(msw1)=0 v(ssw1n)={vdd} v(sbf)=0 v(sbfn)={vdd}
+.nodeset v(sa0)=0 v(sa1)=0 v(sa2)=0 v(sa3)=0 v(sa4)=0 v(sa5)=0
+.nodeset v(san0)={vdd} v(san1)={vdd} v(san2)={vdd} v(san3)={vdd} v(san4)={vdd} v(san5)={vdd}
+.nodeset v(sbs0)={vdd} v(sbs1)={vdd} v(sbs2)={vdd} v(sbs3)={vdd} v(sbs4)={vdd} v(sbs5)={vdd}
+.nodeset v(sb0)=0 v(sb1)=0 v(sb2)=0 v(sb3)=0 v(sb4)=0 v(sb5)=0
+.nodeset v(sbn0)={vdd} v(sbn1)={vdd} v(sbn2)={vdd} v(sbn3)={vdd} v(sbn4)={vdd} v(sbn5)={vdd}
+.nodeset v(rsti)={vdd} v(vint)=0 v(xcomp.qa)=0 v(xcomp.qb)={vdd} v(out)=0 v(xcomp.outb)={vdd} v(cmp)=0
 
 .csparam tstop = {tstop}
 .csparam tcal = {tcal}
