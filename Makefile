@@ -55,12 +55,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run at once, each to a log of its own that is printed
-# when both have ended, so that their lines do not interleave.
+# when both have ended, so that their lines do not interleave. rctune gets
+# ten slots, so that its nine calib runs start together. With eight, the
+# ninth waited for the first to end and finished last.
+RCTUNE_JOBS := 10
+
 signoff: all
 	@cat signoff/pending
 	@mkdir -p build
 	@status=0; pids=""; for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  jobs=""; [ "$$(basename $$config .toml)" = rctune ] && jobs="-j $(RCTUNE_JOBS)"; \
+	  signoff run $$jobs $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \

@@ -14,6 +14,15 @@ esw  swx 0 sws 0 1
 vswd swd swx dc 1m
 xsw  swd swg sws 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* ---------------------------------------------------------------- slave bank switch
+* One unit's transmission gate, as in rct_fbank and the Miller banks, on.
+* Both ends follow vbks and the drain sits 1 mV above the source.
+vbks bks 0 dc 0
+ebk  bkx 0 bks 0 1
+vbkd bkd bkx dc 1m
+xbkn bkd swg bks 0    sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xbkp bkd 0   bks vdda sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+
 * ---------------------------------------------------------------- master bank unit
 vcu cu 0 dc 0 ac 1
 xcu cu 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
@@ -61,6 +70,8 @@ xf vdda 0 inp inn outp outn vcm vbn d5 d4 d3 d2 d1 d0
 .nodeset v(xf.xoa.s1p)={vdd/2} v(xf.xoa.s1n)={vdd/2} v(xf.xoa.vsense)={vdd/2} v(xf.xoa.ntail)=0.2
 .nodeset v(xf.xob.s1p)={vdd/2} v(xf.xob.s1n)={vdd/2} v(xf.xob.vsense)={vdd/2} v(xf.xob.ntail)=0.2
 
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
 
@@ -68,7 +79,7 @@ set num_threads=1
 * transient operating point is switched off.
 optran 1 1 1 0 0 0
 
-save v(swg) v(vdda) v(vcm) v(xf.vgap) v(xf.vgbp) i(vswd) i(vcu)
+save v(swg) v(vdda) v(vcm) v(xf.vgap) v(xf.vgbp) i(vswd) i(vcu) v(bks) i(vbkd)
 + @n.xf.xoa.xmt.nsg13_lv_nmos[vds] @n.xf.xoa.xmt.nsg13_lv_nmos[vdss]
 + @n.xf.xob.xmt.nsg13_lv_nmos[vds] @n.xf.xob.xmt.nsg13_lv_nmos[vdss]
 + @n.xf.xoa.xmkp.nsg13_lv_nmos[vds] @n.xf.xoa.xmkp.nsg13_lv_nmos[vdss]
@@ -109,6 +120,24 @@ end
 if (points = 71) and (ronc_1ns_v gt 0)
   echo "ronc_1ns_v = $&ronc_1ns_v"
 end
+
+* ---------------------------------------------------------------- bank switch resistance, 0 V to VDDA
+* The gate's worst level over the whole supply bounds a unit's Ron C over
+* any signal swing.
+dc vbks 0 $&supply 0.01
+let bank_ron_kohm = 1m / abs(i(vbkd)) / 1e3
+let bank_ronc = bank_ron_kohm * $unit_ff * 1e-3
+let bank_ronc_max_ns = vecmax(bank_ronc)
+let bank_worst = 0
+let k = 0
+while k < length(bank_ronc)
+  if bank_ronc[k] = bank_ronc_max_ns
+    let bank_worst = v(bks)[k]
+  end
+  let k = k + 1
+end
+echo "bank_ronc_max_ns = $&bank_ronc_max_ns"
+echo "bank_ronc_max_v = $&bank_worst"
 
 * ---------------------------------------------------------------- tail and pair headroom, source common mode swept
 * The pair is a self-cascode whose lower device runs in triode by design, so

@@ -14,6 +14,7 @@ at every word involved gives the edges.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -54,11 +55,13 @@ def run_master(windows, vdd, folder):
     return read_table(os.path.join(path, "master_tran.txt"))
 
 
-def run_blocks(vdd):
-    mirror, _ = run_deck("mirror", needs=model.corner.SECTIONS["mirror"])
-    units, _ = run_deck("units", needs=("r_unit_kohm", "c_unit_ff"))
-    comparator, _ = run_deck("comp", needs=("vos_mv", "aperture_ns"))
-    core, residual = core_blocks(vdd)
+def run_blocks(pool, vdd):
+    mirror = pool.submit(run_deck, "mirror", needs=model.corner.SECTIONS["mirror"])
+    units = pool.submit(run_deck, "units", needs=("r_unit_kohm", "c_unit_ff"))
+    comparator = pool.submit(run_deck, "comp", needs=("vos_mv", "aperture_ns"))
+    core = pool.submit(core_blocks, vdd)
+    mirror, units, comparator = mirror.result()[0], units.result()[0], comparator.result()[0]
+    core, residual = core.result()
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "core": core,
@@ -96,11 +99,20 @@ def slave_edge(word):
 
 
 # ---------------------------------------------------------------- bench
+# The decks are independent and each runs one single-threaded ngspice in a
+# folder of its own, so they run side by side. The bench's wall time is then
+# that of its longest deck, the transistor calibration.
+DECKS_AT_ONCE = 6
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data, residual = run_blocks(vdd)
-    data["master"] = master_start(vdd)
-    words_circuit, word_circuit = transistor_calibration()
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        calibration = pool.submit(transistor_calibration)
+        start = pool.submit(master_start, vdd)
+        data, residual = run_blocks(pool, vdd)
+        data["master"] = start.result()
+        words_circuit, word_circuit = calibration.result()
     master = model.master_from_corner(data)
     words_model = master.phase_words()
     word_model = model.final_word(*words_model)
@@ -110,8 +122,10 @@ def main():
                   for sign in (-1, 1)}
     needed = set(model.words_reached(master)) | {word_model, word_circuit, CODE_BEFORE_CALIBRATION}
     needed |= set(duty_words.values())
-    for word in sorted(needed):
-        data["slave"]["edges_mhz"][str(word)] = slave_edge(word) / 1e6
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        edges = {word: pool.submit(slave_edge, word) for word in sorted(needed)}
+        for word, edge in edges.items():
+            data["slave"]["edges_mhz"][str(word)] = edge.result() / 1e6
 
     # The model reads its parameters back from the corner file.
     path = os.path.join(os.environ["SIGNOFF_DIR"], "model_corner.json")

@@ -539,3 +539,65 @@ time than the core bench's probe saved.
 - The linearity bench's operating point at VCM - 50 mV failed Newton, gmin
   and source stepping with op-amp A's tail guessed at 0.2 V. The guess now
   follows the driver's common mode.
+
+14. Benches with real parts
+===========================
+
+- The core bench and the model's table deck drove the core's selects from
+  B-sources and made RSTI with two ideal switches that closed VINT's reset
+  as soon as VINT passed VCOMP. Both now drive the core through copies of
+  rct_master's kit cells, and RSTI comes from rct_comp on a clock through
+  100 ohm. The real reset closes only at the clock edge, so VINT overshoots
+  VCOMP, and each slot's low time grows with the code (375 to 830 ns, sized
+  with 5 % of margin at slow_hot, the slowest corner).
+- The first cut stopped at slot 129 (code 0 with SW1 high, after code 63).
+  The word changes about 2 ns before the reset closes, and that kick took the
+  overshooting VINT below VCOMP and back, so the crossing was found before
+  the release. The crossing is sought from the release on.
+- Against the ideal drive, the charge times at slow_cold are 4.8 ns (code 0)
+  to 4.1 ns (code 63) longer with SW1 low and 2.2 to 1.7 ns with SW1 high,
+  c_zero_ff is 9.6 fF higher and the DNL 0.072 LSB (0.068 before). The
+  reset releases VINT 2 to 3 mV below zero after its charge injection. The
+  bench takes 550 CPU seconds at slow_cold against 290, with 632
+  transistors against 448.
+- The mirror deck held VINT with a VCVS. VINT is now held through about
+  1 kohm of rppd from a source that one operating-point trim sets to VCOMP,
+  and the current is read at VINT's end of the resistor, because the rppd
+  leaks about 2 pA to the substrate. At tt the figures moved by under
+  0.01 %, and the leakage's SW1-dependent part (0.083 nA) is printed.
+- The loop bench handed each op-amp VCM through a VCVS copy. The CMFB
+  injection is now a series source in VCM from the bias cell. The bias
+  bench loaded VBN with two transistors on a VCVS, and now loads it with the
+  slave at word 32 and IBT with rct_iref.
+
+15. Comparator offset in mismatch
+=================================
+
+- The model's comparator deck swept +-30 mV around VCOMP, and a mismatch
+  sample whose offset lay outside stopped the deck. For a mismatch draw the
+  coarse sweep is widened to +-100 mV with the same step (61 decisions).
+  A first try with five passes in place of four put the finest step at
+  10 uV, where half of the samples failed to bracket the flip.
+- The draw of 30 samples at tt (seed 7) measured 24. Their offset has a mean
+  of -3.0 mV and a standard deviation of 12.9 mV, so the mean less three
+  deviations is -41.6 mV, just outside the -40 mV of the model's sweep. In
+  two of the other samples the comparator left 31 and 46 of the 61 coarse
+  decisions undecided 300 ns after the clock edge. That was not analysed,
+  and it may be a latch that does not resolve under that mismatch, which the
+  master would meet too. Two left 6 decisions undecided in a fine sweep,
+  and two did not bracket the flip in the finest one. The input pair is
+  2u/0.26u and the latch devices 0.5u and 1u at 0.13u, so a larger pair and
+  latch are the next step. This stays on the pending list.
+
+16. Device order and the banks bench
+====================================
+
+- With rct_comp's schematic wired, xschem writes the same 23 devices in
+  another order. The banks bench then stopped at fast_hot at 7.76 us on a
+  timestep too small at the bias cell's start-up node NST, in the clean-clone
+  CI run of commit 2755aff, and ran through with the old netlist in place of
+  the new. A 10 fF wire estimate on NST moved the stop to tt at 6.76 us.
+  rct_comp's instances are kept in the order of the netlist before the
+  wiring, which gives that netlist byte for byte, and the banks bench passes
+  at every corner again. The bench stays sensitive to the solver's path near
+  NST, which was not resolved.

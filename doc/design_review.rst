@@ -116,9 +116,9 @@ The third landing (commit d001794) was examined with a clean-clone CI run,
 Chebyshev, a DC deck of one bank switch at slow_cold, two-tone IM3 of the
 slave alone at each corner's calibrated word, and a reading of the circuits,
 the measurement code and the documents. None of these runs is recorded in
-the project, and their figures are given below as found. T1's wall time and
-T6 are fixed, T1's CPU time and T3's switch lengths stay open, and T2, T4,
-T5 and T7 are open with no run yet.
+the project, and their figures are given below as found. T1's wall time,
+T2, T4, T5 and T6 are fixed, T1's CPU time, T3's switch lengths and T7's
+comparator offset stay open (pending list).
 
 Each case is listed below with its severity, its fix and the test or run
 that is to cover it.
@@ -130,24 +130,28 @@ T1   CI takes 97 min against the 30 aimed for       high     Dummy switches out 
                                                              model bench, the select fault on the short banks bench,      162.5 CPU min, so the CPU time stays open (pending
                                                              both configurations at once (design notes, section 12)       list); ``make bench-time`` prints calib's and the model's
                                                                                                                           CPU time
-T2   Bank switches below threshold at slow_cold     high     Switches that conduct over the signal at slow_cold, and a    open, no run yet (the IM3 row at every corner)
-                                                             project row for IM3 at -60 dBc
+T2   Bank switches below threshold at slow_cold     high     Transmission gates in every slave and Miller bank unit       own row im3 (linearity bench) at every corner in CI; IM3 at
+                                                             (design notes, section 13), and a project row for IM3 at     slow_cold -58.2 dBc before and -76.8 dBc after, by the
+                                                             -60 dBc                                                      linearity bench by hand
 T3   Leakage off VINT read as a mirror ratio        medium   The model carries the leakage as its own term (datasheet,    the mirror deck's leakage at every corner in the model
-                                                             section 9). The mirror deck now grounds bank B with SW1      bench (CI run); the switch lengths are open
-                                                             low, as the master does, which removed most of the
-                                                             SW1-dependent part. The trade of switch length against
-                                                             Ron C is open
-T4   No input common-mode window at slow_cold       medium   A stated input common-mode window (VCM +-50 mV or wider)     open, no run yet (a recorded run with the source's common
-                                                             held at slow_cold                                            mode 50 mV below and above VCM)
-T5   Ideal sources in four benches                  medium   Kit cells and the real next stages in those benches          open, no run yet (the four benches as changed)
+                                                             section 9). The mirror deck now holds VINT through rppd,     bench (CI run); the switches' Ron C of 1.743 ns at slow_cold
+                                                             and grounds bank B with SW1 low, as the master does. The     stays open (pending list)
+                                                             trade of switch length against Ron C is open
+T4   No input common-mode window at slow_cold       medium   A stated window of VCM +-50 mV. Op-amp A's input pair sits   ``make cm-window`` (datasheet, section 12): op-amp A's tail
+                                                             in an isolated p-well on its tail node, so its tail stays    11 mV above saturation at VCM - 50 mV, IM3 and edge held
+                                                             saturated 50 mV below VCM at slow_cold
+T5   Ideal sources in four benches                  medium   Kit cells and the real next stages in the core, mirror,      the core bench at every corner (row core_dnl), the model
+                                                             loop and bias benches and in the model's table deck          bench, the loop and bias benches at every corner (CI run)
+                                                             (design notes, section 14)
 T6   Measurement code that no test checks           medium   Known-answer tests for each measurement, and the figures     pytest: tests/test_calib_post.py, test_model_run.py,
                                                              that the decks computed moved into tested post scripts       test_review.py, test_loop_post.py, test_startup_post.py,
                                                                                                                           test_core_post.py, test_waveform.py, test_core_table.py,
                                                                                                                           test_master_windows.py, test_banks_post.py and the model
                                                                                                                           and flow tests, each failing under its planted slip
-T7   Comparator offset beyond the model's sweep,    medium   A comparator offset within +-40 mV at three standard         open, no run yet (recorded mismatch runs of the comparator
-     and the edge's spread at slow_cold                      deviations, and centring that keeps the slow_cold spread     deck with 30 samples or more, and of calib at slow_cold with
-                                                             inside 5 %                                                   10 or more)
+T7   Comparator offset beyond the model's sweep,    medium   A comparator offset within +-40 mV at three standard         ``make mismatch-comparator``: mean -3.0 mV, deviation
+     and the edge's spread at slow_cold                      deviations, and centring that keeps the slow_cold spread     12.9 mV over 24 of 30 samples, so -41.6 mV at three
+                                                             inside 5 %. The offset is open (pending list)                deviations (open); ``make mismatch-calib`` at slow_cold
+                                                                                                                          (datasheet, section 12)
 ==== ============================================== ======== ============================================================ =====================================================
 
 What was seen in each case is given below.
@@ -209,7 +213,7 @@ the run that covers it.
 ==== ============================================== ======== ============================================================ =====================================================
 Case Failing case                                   Severity Fix                                                          Test or run
 ==== ============================================== ======== ============================================================ =====================================================
-B1   The C1 banks' step per code rises against the   medium   PMOS of 1.3u in place of 2.6u. The slave's fixed part          calib edge at every corner and in the mismatch samples
+B1   The C1 banks' step per code rises against the   medium   PMOS of 1.3u in place of 2.6u. The slave's fixed part         calib edge at every corner and in the mismatch samples
      master's, because an on unit's switch hangs on           re-centred from the four corners' calib runs (44.5 to 43      (rows edge, edge_mismatch, edge_3pct), and the model's
      the other X node (1.044 to 1.095 of a unit for           units per n). The master keeps its NMOS switches, so the      slave table at every corner (row model_agreement)
      the 2.6u gate against 1.008 to 1.027), so one            remaining tracking term is measured, in the slave table

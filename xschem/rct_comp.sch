@@ -54,7 +54,7 @@ T {first stage} 0 400 0 0 0.5 0.5 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 660 0 0 {name=XCB VDD=VDDT VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 660 0 0 {name=l15 sig_type=std_logic lab=CLKC}
 C {lab_pin.sym} 40 660 0 1 {name=l16 sig_type=std_logic lab=CLKB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 520 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 930 800 0 0 {name=MT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 520 0 0 {name=l17 sig_type=std_logic lab=CLKC}
 C {lab_pin.sym} 700 490 0 1 {name=l18 sig_type=std_logic lab=VDDT}
@@ -63,16 +63,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 680 660 0 0 {name=M1 l=0.26u w=2u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 660 0 0 {name=l20 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 700 660 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 520 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 660 0 0 {name=M2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 520 0 0 {name=l22 sig_type=std_logic lab=CLKC}
 C {lab_pin.sym} 1200 490 0 1 {name=l23 sig_type=std_logic lab=VDDT}
 C {lab_pin.sym} 1200 520 0 1 {name=l24 sig_type=std_logic lab=VDDT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 660 0 0 {name=M2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 520 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 660 0 0 {name=l25 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1200 660 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 930 800 0 0 {name=MT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 520 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 910 800 0 0 {name=l27 sig_type=std_logic lab=CLKC}
 C {lab_pin.sym} 950 830 0 1 {name=l28 sig_type=std_logic lab=VSS}

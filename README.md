@@ -141,6 +141,9 @@ listed below.
 | `make crossings-core` | the core bench at the crossing corners | rctune crossing runs, section 4 |
 | `make noise-budget` | noise by source at slow_hot at its calibrated word | rctune noise budget |
 | `make spread-code32` | the slave alone at code 32 at five corners and in five mismatch samples | rctune datasheet, section 6 |
+| `make cm-window` | the linearity bench at slow_cold with the driver's common mode at VCM - 50 mV, VCM and VCM + 50 mV | rctune datasheet, section 12 |
+| `make mismatch-comparator` | the comparator deck in 30 mismatch samples at tt, seed 7 | rctune datasheet, section 12 |
+| `make mismatch-calib` | calib in 10 mismatch samples at slow_cold, seed 7 | rctune datasheet, section 12 |
 | `make plots CALIB_RUN=...` | the datasheet's response and calibration plots from a run's calib folder | rctune datasheet, section 11 |
 
 The model's study of design changes that are not built runs on the corner
@@ -161,7 +164,7 @@ reference of its own CMFB) and draw no DC current from it.
 | VDDA | supply | filter, bias and code drivers |
 | VDDT | supply | master tuning circuit and its drivers |
 | VSS | ground | |
-| INP, INN | in | differential input at VCM, 4.95 kohm per side, source impedance 100 ohm or less |
+| INP, INN | in | differential input, common mode VCM +-50 mV, 4.95 kohm per side, source impedance 100 ohm or less |
 | OUTP, OUTN | out | differential output, DC gain 4, load up to 1 pF per side and 100 kohm differential |
 | VCM | out | VDDA/2 from an rppd divider, decoupled, reference only |
 | CLK | in | tuning clock, 1 MHz, 50 % duty |
