@@ -56,9 +56,10 @@ pytest:
 
 # Both configurations run at once, each to a log of its own that is printed
 # when both have ended, so that their lines do not interleave. rctune gets
-# ten slots, so that its nine calib runs start together. With eight, the
-# ninth waited for the first to end and finished last.
-RCTUNE_JOBS := 10
+# sixteen slots, so that its nine calib runs and the model bench start
+# together. With eight, the model bench waited for the calib runs and then
+# ran alone at the end (rctune design notes, section 17).
+RCTUNE_JOBS := 16
 
 signoff: all
 	@cat signoff/pending

@@ -78,7 +78,8 @@ cm-window: netlists
 
 # ---------------------------------------------------------------- second mismatch draw
 # Seed 7 draws other samples than CI's: 30 of the comparator deck at tt and
-# 10 whole calibrations at slow_cold (about 90 CPU minutes).
+# 10 whole calibrations at slow_cold beside the corner's own (about 110 CPU
+# minutes).
 MISMATCH_OUT  := $(REVIEW_OUT)/mismatch
 MISMATCH_SEED := 7
 
@@ -88,5 +89,5 @@ mismatch-comparator: netlists
 	  --out $(MISMATCH_OUT)/comparator
 
 mismatch-calib: all
-	signoff sim signoff/rctune.toml calib --corner slow_cold --samples 10 --seed $(MISMATCH_SEED) -j 8 \
+	signoff sim signoff/rctune.toml calib --corner slow_cold --samples 10 --seed $(MISMATCH_SEED) -j 11 \
 	  --out $(MISMATCH_OUT)/calib_slow_cold

@@ -83,46 +83,45 @@ fast_hot (ff, 1.32 V, 85 C, bcs), and the mismatch samples are five
 fixed-seed samples at tt. The master core is simulated from its extracted
 layout (capacitance only) and every other cell from its schematic, so the
 transistor figures are labelled "extracted core". The figures are those of
-the clean-clone CI run of commit 5299c11, which met every row below. The
-core DNL is the figure of the core bench that signoff/rct_tunecore.toml
-runs on the extracted core. In that run all four planted faults were
-caught: miller_no_rz, truncate_round, layout_bit_swap and the select fault
-(select_msb_swap), which the banks bench catches at every corner now that
-its charge window is 1 us (design notes, section 12).
+the clean-clone CI run of commit d1dbd05, which met every row below and
+caught all four planted faults (miller_no_rz, truncate_round,
+layout_bit_swap and select_msb_swap). The core DNL is the figure of the core
+bench that signoff/rct_tunecore.toml runs on the extracted core.
 
-================================== ===== ================ =========== ============ =========== =====================
-Row                                Bench Limit            Worst       Where        Margin      Source
-================================== ===== ================ =========== ============ =========== =====================
-ripple-band edge, every corner     calib 0.95 to 1.05 MHz 0.969 MHz   slow_cold    0.019 MHz   extracted core
-ripple-band edge, typical          calib 0.95 to 1.05 MHz 0.999 MHz   tt           0.049 MHz   extracted core
-ripple-band edge, mismatch samples calib 0.95 to 1.05 MHz 1.025 MHz   tt sample 3  0.025 MHz   extracted core, see the note below
-attenuation at 4 MHz               calib 40 dB min        55.56 dB    slow_hot     15.56 dB    extracted core
-input-referred noise               calib 150 uVrms max    89.13 uVrms slow_hot     60.87 uVrms extracted core
-DONE after reset release           calib 30 us max        27.95 us    tt           2.05 us     extracted core
-filter power                       calib 3.2 mW max       2.53 mW     tt only      0.67 mW     extracted core
-op-amp A unity-gain frequency      loop  40 MHz min       63.70 MHz   slow_hot     23.70 MHz   schematic
-op-amp B unity-gain frequency      loop  40 MHz min       58.66 MHz   slow_hot     18.66 MHz   schematic
-op-amp A phase margin              loop  55 deg min       66.10 deg   fast_hot     11.10 deg   schematic
-op-amp B phase margin              loop  55 deg min       85.22 deg   tt           30.22 deg   schematic
-CMFB A phase margin                loop  45 deg min       57.27 deg   fast_hot     12.27 deg   schematic
-CMFB B phase margin                loop  45 deg min       57.08 deg   fast_hot     12.08 deg   schematic
-reference loop phase margin        iref  45 deg min       68.94 deg   fast_hot     23.94 deg   schematic
-reference start-up                 iref  2.0 us max       1.57 us     slow_hot     0.43 us     schematic
-bias start-up                      bias  10 us max        2.00 us     tt           8.00 us     schematic
-core DNL (rct_tunecore)            core  0.25 LSB max     0.077 LSB   fast_hot     0.173 LSB   extracted core
-tuning error, model sweep          model 4 % max          3.10 %      slow_cold    0.90 %      model
-model against transistors          model 2 % max          0.00 %      every corner 2.00 %      model, extracted core
-logic bench failures               rtl   0 max            0                        0           RTL
-unknown outputs after reset        rtl   0 max            0                        0           RTL
-setup slack, slow corner           flow  0 ns min         3.81 ns                  3.81 ns     flow
-setup slack, fast corner           flow  0 ns min         4.38 ns                  4.38 ns     flow
-hold slack, slow corner            flow  0 ns min         0.381 ns                 0.381 ns    flow
-hold slack, fast corner            flow  0 ns min         0.133 ns                 0.133 ns    flow
-route violations                   flow  0 max            0                        0           flow
-derate in the flow's timing        flow  5 % min          5 %                      0           flow
-edge within 3 % (stretch)          calib 0.97 to 1.03 MHz 0.969 MHz   slow_cold    -0.001 MHz  extracted core
-master off-current (stretch)       calib 1 uA max         0.69 uA     fast_hot     0.31 uA     extracted core
-================================== ===== ================ =========== ============ =========== =====================
+================================== ========= ================ =========== ============ =========== =====================
+Row                                Bench     Limit            Worst       Where        Margin      Source
+================================== ========= ================ =========== ============ =========== =====================
+ripple-band edge, every corner     calib     0.95 to 1.05 MHz 1.015 MHz   slow_hot     0.035 MHz   extracted core
+ripple-band edge, typical          calib     0.95 to 1.05 MHz 1.002 MHz   tt           0.048 MHz   extracted core
+ripple-band edge, mismatch samples calib     0.95 to 1.05 MHz 1.017 MHz   tt sample 2  0.033 MHz   extracted core, see the note below
+attenuation at 4 MHz               calib     40 dB min        55.54 dB    slow_hot     15.54 dB    extracted core
+input-referred noise               calib     150 uVrms max    89.29 uVrms slow_hot     60.71 uVrms extracted core
+DONE after reset release           calib     30 us max        27.95 us    tt           2.05 us     extracted core
+filter power                       calib     3.2 mW max       2.54 mW     tt only      0.66 mW     extracted core
+op-amp A unity-gain frequency      loop      40 MHz min       59.11 MHz   slow_hot     19.11 MHz   schematic
+op-amp B unity-gain frequency      loop      40 MHz min       57.96 MHz   slow_hot     17.96 MHz   schematic
+op-amp A phase margin              loop      55 deg min       65.06 deg   fast_hot     10.06 deg   schematic
+op-amp B phase margin              loop      55 deg min       85.75 deg   tt           30.75 deg   schematic
+CMFB A phase margin                loop      45 deg min       58.21 deg   fast_hot     13.21 deg   schematic
+CMFB B phase margin                loop      45 deg min       58.14 deg   fast_hot     13.14 deg   schematic
+reference loop phase margin        iref      45 deg min       68.94 deg   fast_hot     23.94 deg   schematic
+reference start-up                 iref      2.0 us max       1.57 us     slow_hot     0.43 us     schematic
+bias start-up                      bias      10 us max        2.00 us     tt           8.00 us     schematic
+core DNL (rct_tunecore)            core      0.25 LSB max     0.076 LSB   fast_hot     0.174 LSB   extracted core
+two-tone IM3 (own row)             linearity -60 dBc max      -70.29 dBc  slow_hot     10.29 dB    schematic
+tuning error, model sweep          model     4 % max          3.06 %      slow_hot     0.94 %      model
+model against transistors          model     2 % max          1.06 %      fast_hot     0.94 %      model, extracted core
+logic bench failures               rtl       0 max            0                        0           RTL
+unknown outputs after reset        rtl       0 max            0                        0           RTL
+setup slack, slow corner           flow      0 ns min         3.81 ns                  3.81 ns     flow
+setup slack, fast corner           flow      0 ns min         4.38 ns                  4.38 ns     flow
+hold slack, slow corner            flow      0 ns min         0.381 ns                 0.381 ns    flow
+hold slack, fast corner            flow      0 ns min         0.133 ns                 0.133 ns    flow
+route violations                   flow      0 max            0                        0           flow
+derate in the flow's timing        flow      5 % min          5 %                      0           flow
+edge within 3 % (stretch)          calib     0.97 to 1.03 MHz 1.015 MHz   slow_hot     0.015 MHz   extracted core
+master off-current (stretch)       calib     1 uA max         0.69 uA     fast_hot     0.31 uA     extracted core
+================================== ========= ================ =========== ============ =========== =====================
 
 The mismatch samples overstate the slave's capacitor mismatch. The units of
 a slave bank are m= copies of one instance, so every unit of one bit shares
@@ -130,9 +129,9 @@ one mismatch draw where a drawn bank would have independent units. Separate
 instances (about 15,600 units) were not tried, because of the calib bench's
 run time.
 
-The stretch row for a 3 % edge is missed at slow_cold by 1 kHz; it gates
-nothing. The filter power row holds at tt only; at fast_hot the filter draws
-4.10 mW.
+The stretch row for a 3 % edge is met at every corner and in the five
+mismatch samples. The filter power row holds at tt only; at fast_hot the
+filter draws 4.11 mW.
 
 The master's words and the latched code at each corner are given below, with
 the model's prediction beside them.
@@ -140,11 +139,14 @@ the model's prediction beside them.
 ========== ================ ===== ========= ================ ====== =========
 Corner     Words m1 to m4   Code  Edge MHz  Model words      Model  Model MHz
 ========== ================ ===== ========= ================ ====== =========
-tt         34, 34, 34, 34   34    0.9991    34, 34, 34, 34   34     0.9991
-slow_cold  24, 24, 23, 23   22    0.9690    24, 24, 23, 23   22     0.9690
-slow_hot   23, 23, 21, 21   19    1.0092    23, 23, 21, 21   19     1.0092
-fast_hot   42, 41, 46, 46   51    0.9948    42, 41, 46, 46   51     0.9948
+tt         34, 34, 34, 34   34    1.0024    34, 34, 34, 34   34     1.0024
+slow_cold  24, 24, 23, 23   22    0.9904    24, 24, 23, 23   22     0.9904
+slow_hot   23, 23, 21, 21   19    1.0148    23, 23, 21, 21   19     1.0148
+fast_hot   42, 41, 46, 46   51    0.9952    42, 42, 46, 46   50     1.0057
 ========== ================ ===== ========= ================ ====== =========
+
+At fast_hot the model's second word is 42 where the circuit's is 41, so its
+code is 50 against 51 and its edge 1.06 % higher, inside the 2 % of its row.
 
 5. Area
 =======
@@ -158,7 +160,8 @@ and kit standard cell, and places each on its layout pitch without routing.
 A standard cell takes its size from the kit's LEF (sg13g2_stdcell), and a
 device of a model with no footprint stops the script. The slave's bank
 switches can sit under the MIM capacitors, so the MOS column of the slave is
-an upper bound.
+an upper bound. The transmission gates of the banks brought the slave's MOS
+column from 47,175 to 83,035 um2.
 
 The area of each part is listed below.
 
@@ -167,46 +170,48 @@ Part                                              Area um2 Source
 =============================================== ========== ===========================================
 master core, rct_tunecore (111.1 x 131.1 um)        14,566 drawn
 control logic, flow core (131.5 x 128.5 um)         16,903 flow bench, 30 % utilisation
-slave banks, op-amps and resistors                 207,987 device estimate (MIM 155,828, MOS 47,175)
+slave banks, op-amps and resistors                 242,090 device estimate (MIM 154,070, MOS 83,035)
 bias and VCM                                        11,689 device estimate
 master reference                                     6,822 device estimate
 delayed clock, rct_clkd                                941 device estimate (kit cells 49)
 comparator                                             136 device estimate (kit cells 78)
-drivers and gates of the upper levels                  633 device estimate, kit cells of rct_ana, rct_tune and rct_master
-whole macro, without routing                       259,676 script's device total (228,207) and the drawn parts
+drivers and gates of the upper levels                  699 device estimate, kit cells of rct_ana, rct_tune and rct_master
+whole macro, without routing                       293,845 script's device total (262,376) and the drawn parts
 =============================================== ========== ===========================================
 
 6. Cutoff before and after calibration
 ======================================
 
 Before the first result CODE holds 32. The edge of the slave alone at code
-32 (``make spread-code32``, the model bench's slave deck) is listed below
-beside the calibrated edge from the calib bench of section 4 (fast_cold from
-the review run in rctune crossing runs, section 4). Over the four
-corners the edge at code 32 spans 0.836 to 1.245 MHz (-16 % to +25 %), and
-calibration brings it to 0.969 to 1.009 MHz.
+32 (``make spread-code32``, the model bench's slave deck, run on commit
+d1dbd05) is listed below beside the calibrated edge from the calib bench of
+section 4. Over the four corners the edge at code 32 spans 0.844 to
+1.241 MHz (-16 % to +24 %), and calibration brings it to 0.990 to
+1.015 MHz. The calibration at fast_cold was not rerun on this design (1.0066
+MHz on the design before the transmission gates, rctune crossing runs,
+section 4).
 
 ================== ===================== ======================
 Corner or sample   Edge at code 32, MHz  Calibrated edge, MHz
 ================== ===================== ======================
-tt                 1.0256                0.9991
-slow_cold          0.8375                0.9690
-slow_hot           0.8356                1.0092
-fast_hot           1.2450                0.9948
-fast_cold          1.2723                1.0066
-tt sample 1        1.0242                0.9872
-tt sample 2        1.0214                0.9990
-tt sample 3        1.0264                1.0110
-tt sample 4        no figure             1.0080
-tt sample 5        1.0268                1.0252
+tt                 1.0281                1.0024
+slow_cold          0.8607                0.9904
+slow_hot           0.8442                1.0148
+fast_hot           1.2410                0.9952
+fast_cold          1.2686                not rerun
+tt sample 1        1.0268                0.9998
+tt sample 2        1.0260                1.0171
+tt sample 3        1.0226                1.0020
+tt sample 4        no figure             1.0006
+tt sample 5        1.0273                0.9865
 ================== ===================== ======================
 
 In sample 4 the slave deck's operating point at code 32 needs ngspice's
 transient fallback, which the deck counts as a failure, so that sample has
-no figure at code 32. The same deck with a 10 Gohm node shunt in place of
-1 Tohm converged in all five samples (1.0241 MHz in sample 4) and moved the
-other samples by up to 0.03 %; the deck keeps 1 Tohm, as the calib bench's
-.ac does.
+no figure at code 32. On the design before the transmission gates the same
+deck with a 10 Gohm node shunt in place of 1 Tohm converged in all five
+samples and moved the others by up to 0.03 %. That was not rerun, and the
+deck keeps 1 Tohm, as the calib bench's .ac does.
 
 7. Noise
 ========
@@ -214,10 +219,11 @@ other samples by up to 0.03 %; the deck keeps 1 Tohm, as the calib bench's
 The input-referred noise from 10 kHz to 1 MHz is an estimate from .noise at
 the latched word with the master powered down, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The calib
-bench gives 77.8 to 89.1 uVrms over the corners (89.1 at slow_hot, against
-150). The noise budget run (rctune noise budget, section 1) splits the
-slow_hot figure by source at word 19: the slave's resistors give 90 % of the
-noise power and R3 of biquad B alone 66 %. The model's estimate from the
+bench gives 77.6 to 89.3 uVrms over the corners (89.3 at slow_hot, against
+150, the CI run of section 4). The noise budget run (rctune noise budget,
+section 1), made on the design before the transmission gates and not rerun,
+splits the slow_hot figure by source at word 19: the slave's resistors give
+90 % of the noise power and R3 of biquad B alone 66 %. The model's estimate from the
 resistors alone, with ideal op-amps, is given below beside the calib bench's
 total. At slow_hot it reads 8 % below the resistors' part on transistors
 (84.8 uVrms in the noise budget run).
@@ -225,10 +231,10 @@ total. At slow_hot it reads 8 % below the resistors' part on transistors
 ========== ========== ================== ===================== ================
 Corner     Code       Model, resistors   B.R3 share (model)    calib .noise
 ========== ========== ================== ===================== ================
-tt         34         69.61 uVrms        71.4 %                78.74 uVrms
-slow_cold  22         68.25 uVrms        72.4 %                77.81 uVrms
-slow_hot   19         77.91 uVrms        70.2 %                89.13 uVrms
-fast_hot   51         72.85 uVrms        71.5 %                82.97 uVrms
+tt         34         69.61 uVrms        71.4 %                79.56 uVrms
+slow_cold  22         68.25 uVrms        72.4 %                77.62 uVrms
+slow_hot   19         77.91 uVrms        70.2 %                89.29 uVrms
+fast_hot   51         72.85 uVrms        71.5 %                84.80 uVrms
 ========== ========== ================== ===================== ================
 
 8. Duty cycle of CLK
@@ -282,20 +288,20 @@ run of section 4.
 ============================ =========== =========== =========== ===========
 Parameter                             tt   slow_cold    slow_hot    fast_hot
 ============================ =========== =========== =========== ===========
-bank A per code, fF                12.57       13.45       13.47       11.62
-bank B per code, fF                11.45       12.33       12.35       10.79
-bank B fixed part, fF              617.5       658.8       659.6       589.8
-node parasitic on VINT, fF         396.3       397.5       399.5       394.9
-mirror legs I3 / I1              0.99999     1.00000     0.99999     1.00000
-net I3 / I1 with leakage          1.0011      1.0000      1.0015      1.0871
+bank A per code, fF                12.51       13.41       13.43       11.59
+bank B per code, fF                11.42       12.31       12.34       10.77
+bank B fixed part, fF              613.7       655.6       658.0       586.2
+node parasitic on VINT, fF         393.4       395.1       398.3       392.0
+mirror legs I3 / I1              1.00008     1.00000     0.99999     1.00000
+net I3 / I1 with leakage          1.0012      1.0000      1.0015      1.0871
 leakage, SW1 low, nA                1.38        0.05        1.42      110.05
 leakage, SW1 high, nA               1.47        0.13        1.42      109.83
-series switch Ron C, ns            0.198       1.743       0.663       0.074
+series switch Ron C, ns            0.198       1.749       0.663       0.074
 comparator offset, mV             -0.030      +0.119      +0.133      -1.166
 comparator aperture, ns           -0.005      +0.061      +0.001      +0.130
-window with start delay, ns       499.38      499.07      498.93      499.98
+window with start delay, ns       498.15      497.96      498.24      498.45
 sweep codes                     32 to 35    20 to 22    18 to 21    48 to 51
-tuning error, %                     2.56        3.10        2.57        2.75
+tuning error, %                     2.82        2.05        3.06        2.75
 ============================ =========== =========== =========== ===========
 
 Bank B's increment per code, taken with SW1 high less bank A's, is 9 % below
@@ -304,23 +310,24 @@ bank A units that are already on VINT, so the coupling between their plates
 adds nothing, which would give a difference of this kind; it was not
 separated from other causes.
 
-The series switches' Ron C at slow_cold (1.743 ns) is above the 1 ns that
+The series switches' Ron C at slow_cold (1.749 ns) is above the 1 ns that
 the architecture sets for them, and this stays open (design review, case
 R4). The model carries the measured value, so its words still match the
 transistors there.
 
-The mirror deck holds VINT at VCOMP. With the mirror on it takes the net
-current into VINT with SW1 low (I1) and high (I1 + I3), and with the
-reference powered down it takes the leakage that leaves VINT through the off
+The mirror deck holds VINT at VCOMP through about 1 kohm of rppd from a
+source that one operating-point trim sets. With the mirror on it takes the
+net current into VINT with SW1 low (I1) and high (I1 + I3), and with the
+reference powered down the leakage that leaves VINT through the off
 minimum-length switches, with SW1 low and high. The model carries that
 leakage as its own term, and the legs' own ratio as the mirror ratio, which
-is 1.00000 within 0.00001 at every corner. The row net I3 / I1 with leakage is the ratio
-that an earlier model took as the mirror's (1.068 at fast_hot). Until this
-release the deck left bank B's bit 5 units floating with SW1 low, where the
-master's select logic grounds them, and then read 98.6 nA with SW1 low
-against 110.2 nA with SW1 high at fast_hot. With the units grounded the two
-are 110.05 and 109.83 nA (the CI run of section 4), so the part that depends on SW1, which the four phases do
-not cancel, is 0.22 nA.
+is 1.00000 within 0.00008 at every corner. The row net I3 / I1 with leakage
+is the ratio that an earlier model took as the mirror's. At fast_hot the
+leakage is 110.05 nA with SW1 low and 109.83 nA with SW1 high (the CI run of
+section 4), so the part that depends on SW1, which the four phases do not
+cancel, is 0.22 nA, 0.017 % of I1. The series switches' Ron C and this
+leakage trade through the switches' length. The core was not redrawn, so
+the Ron C stays open and the leakage stays below 0.1 % of I1.
 
 The study of design changes that are not built (``python3 -m model.whatif``)
 is described in the design notes.
@@ -345,3 +352,99 @@ against the ideal (doc/plot_corners.py), doc/calibration_tt.png the SAR
 words, SW1, SW2, CMP and DONE at tt (doc/plot_calibration.py), and
 doc/response_tt.png the response at tt alone (doc/plot_response.py).
 doc/layout_tunecore.png shows the drawn core (doc/plot_layout.py).
+
+12. Linearity and input common mode
+===================================
+
+Every slave and Miller bank unit is switched by a transmission gate, so a
+unit's series resistance stays low over the whole signal swing. The headroom
+bench (``signoff sim signoff/review/rctune.toml headroom``, run on commit
+d1dbd05) sweeps one gate's channel from 0 V to VDDA and gives the worst
+Ron C of a unit listed below. At fast_hot_lowv the bench's own operating
+point failed, and a DC deck of the gate alone there gave 4.2 kohm at worst
+(0.04 ns).
+
+============ ================== ==================
+Corner       Worst Ron C, ns    At level, V
+============ ================== ==================
+tt           0.058              0.66
+slow_cold    0.892              0.55
+slow_hot     0.195              0.56
+fast_hot     0.020              0.82
+fast_cold    0.023              0.77
+slow_lowrc   0.161              0.56
+fast_highrc  0.028              0.77
+============ ================== ==================
+
+The linearity bench finds the word whose edge lies nearest 1.0 MHz by .ac
+and then applies two tones at 0.8 and 0.9 MHz, 0.25 V peak-to-peak
+differential each at the output, through 100 ohm per side with the calib
+bench's output load. IM3 is the larger third-order product against the mean
+tone. THD is taken over harmonics 2 to 5 of one tone at 333 kHz, 0.5 V
+peak-to-peak differential at the output. The figures of the CI run of
+section 4 are listed below.
+
+========== ====== ========= ============ ==========
+Corner     Word   Edge MHz  IM3, dBc     THD, dB
+========== ====== ========= ============ ==========
+tt         34     1.0013    -80.97       -80.89
+slow_cold  21     1.0046    -76.75       -79.17
+slow_hot   20     0.9982    -70.29       -72.18
+fast_hot   50     1.0053    -81.23       -82.59
+========== ====== ========= ============ ==========
+
+With the NMOS switches alone the same bench gave -58.2 dBc and -54.5 dB at
+slow_cold (word 20).
+
+The driving stage's common mode may lie within VCM +-50 mV. Op-amp A's input
+pair sits in an isolated p-well on its tail node, so its tail keeps its
+headroom when the driver's common mode is low. ``make cm-window`` runs the
+linearity bench at slow_cold with the source's common mode moved, and a run
+at slow_hot was made by hand with the same bench (both on commit d1dbd05).
+The tail's margin is its drain-source voltage above saturation.
+
+========== ========== ============== ========= ============ ==========
+Corner     Offset mV  Tail A, mV     Edge MHz  IM3, dBc     THD, dB
+========== ========== ============== ========= ============ ==========
+slow_cold  -50        11.3           1.0045    -77.81       -77.88
+slow_cold  0          50.3           1.0046    -76.75       -79.17
+slow_cold  +50        89.3           1.0046    -77.70       -78.42
+slow_hot   -50        -6.2           0.9982    -70.31       -72.33
+slow_hot   +50        71.5           0.9982    -70.24       -72.04
+========== ========== ============== ========= ============ ==========
+
+At slow_hot the tail leaves saturation about 42 mV below VCM, while the edge
+and the distortion do not move. That is on the pending list.
+
+A second draw of mismatch samples (seed 7, not CI's) was run on commit
+d1dbd05. The comparator deck at tt (``make mismatch-comparator``, 30
+samples) measured 24 of them with a mean offset of -3.0 mV and a standard
+deviation of 12.9 mV, so the mean less three deviations is -41.6 mV, just
+outside the +-40 mV of the model's sweep (design notes, section 15). The
+whole calibration at slow_cold (``make mismatch-calib``, 10 samples) gave
+the edges listed below. Sample 8 has no figure, because its .ac operating
+point needed ngspice's transient fallback, which calib_post counts as a
+failure.
+
+========== ================ ===== =========
+Sample     Words m1 to m4   Code  Edge MHz
+========== ================ ===== =========
+corner     24, 24, 23, 23   22    0.9904
+1          20, 26, 18, 24   19    1.0372
+2          27, 23, 25, 21   21    1.0058
+3          27, 23, 25, 21   21    0.9998
+4          28, 20, 26, 18   20    1.0193
+5          25, 24, 24, 23   23    0.9722
+6          23, 21, 21, 19   18    1.0559
+7          26, 25, 24, 23   22    0.9887
+8          no figure        22    no figure
+9          26, 27, 24, 25   23    0.9781
+10         23, 27, 22, 26   23    0.9742
+========== ================ ===== =========
+
+Over the nine samples with a figure the edge has a mean of 1.0034 MHz and a
+standard deviation of 2.9 %, so three deviations reach 0.916 and
+1.091 MHz. Sample 6 lies outside the 5 % of the edge row (1.0559 MHz). Its
+four words are all one to four codes below the corner's, so the master, not
+the comparator's offset, moved its word, and the cause was not separated.
+This is on the pending list.

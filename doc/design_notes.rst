@@ -601,3 +601,24 @@ time than the core bench's probe saved.
   wiring, which gives that netlist byte for byte, and the banks bench passes
   at every corner again. The bench stays sensitive to the solver's path near
   NST, which was not resolved.
+
+17. CI time with the real benches
+=================================
+
+- The clean-clone CI run of commit 2755aff took 34.0 minutes of wall time
+  and 217.8 CPU minutes. Its banks bench stopped at fast_hot (section 16).
+  rctune's nine calib runs took eight slots for 965 to 1025 s, because
+  rct_tunecore's four core bench runs shared the cores, the ninth ran to
+  1573 s, and the model bench started at 1040 s and ran alone to 1876 s
+  (tune deck 363 s, table deck 312 s, comparator deck 72 s at slow_cold,
+  one after another).
+- The model bench now runs its decks side by side (one single-threaded
+  ngspice each, in folders of their own), and rctune's sign-off gets ten
+  slots. The run of commit d1dbd05 met every row and caught every fault in
+  30.3 minutes of wall time (1816.5 s by the script's own timer) and 217.0
+  CPU minutes. Its calib runs ended by 1261 s, and three model bench runs
+  that started at about 1150 s ran on to 1654 s.
+- At about 217 CPU minutes on eight cores the run cannot end before about
+  27 minutes, and the planted faults add 143 s after the rows. rctune's
+  sign-off gets sixteen slots, so that the model bench starts with the
+  calib runs.

@@ -118,7 +118,7 @@ slave alone at each corner's calibrated word, and a reading of the circuits,
 the measurement code and the documents. None of these runs is recorded in
 the project, and their figures are given below as found. T1's wall time,
 T2, T4, T5 and T6 are fixed, T1's CPU time, T3's switch lengths and T7's
-comparator offset stay open (pending list).
+comparator offset and slow_cold spread stay open (pending list).
 
 Each case is listed below with its severity, its fix and the test or run
 that is to cover it.
@@ -150,7 +150,8 @@ T6   Measurement code that no test checks           medium   Known-answer tests 
                                                                                                                           and flow tests, each failing under its planted slip
 T7   Comparator offset beyond the model's sweep,    medium   A comparator offset within +-40 mV at three standard         ``make mismatch-comparator``: mean -3.0 mV, deviation
      and the edge's spread at slow_cold                      deviations, and centring that keeps the slow_cold spread     12.9 mV over 24 of 30 samples, so -41.6 mV at three
-                                                             inside 5 %. The offset is open (pending list)                deviations (open); ``make mismatch-calib`` at slow_cold
+                                                             inside 5 %. Both are open (pending list)                     deviations; ``make mismatch-calib``: 0.972 to 1.056 MHz,
+                                                                                                                          deviation 2.9 %, one sample of nine outside 5 %
                                                                                                                           (datasheet, section 12)
 ==== ============================================== ======== ============================================================ =====================================================
 

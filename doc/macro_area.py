@@ -109,7 +109,12 @@ def kit_cell_areas(lef_path):
 # ---------------------------------------------------------------- footprints
 # Each device sits on its layout pitch without routing. A MIM gets the 0.6 um
 # MIM spacing, a resistor 1.8 um of width and 2 um of heads, a MOS 1 um by
-# 1.5 um for its contacts, and a kit cell its LEF size.
+# 1.5 um for its contacts, and a kit cell its LEF size. An isolbox holds MOS
+# devices that are counted on their own, so it adds only its n-well ring,
+# taken as 2 um on each side.
+ISOLATION_RING = 2.0
+
+
 def footprint(model, values, cells):
     w, l = values.get("w", 0.0) * 1e6, values.get("l", 0.0) * 1e6
     if model == "cap_cmim":
@@ -118,6 +123,8 @@ def footprint(model, values, cells):
         return "rppd", (w + 1.8) * (l + 2.0)
     if model in MOS:
         return "MOS", (w + 1.0) * (l + 1.5)
+    if model == "isolbox":
+        return "MOS", (w + 2 * ISOLATION_RING) * (l + 2 * ISOLATION_RING) - w * l
     if model in cells:
         return "cells", cells[model]
     raise AreaError(f"no footprint for model {model}")

@@ -22,51 +22,51 @@ slave banks and powers the master down.
 ## 1. Results
 
 Every row of the specification is listed below at its worst corner, with its
-margin to the nearer limit. Every figure was checked against the clean-clone
-CI run of commit 5299c11 (both configurations, four corners and five
-fixed-seed mismatch samples at tt), which gave the figures below, the same
-as the runs named in the last column. The master core is simulated from its
-extracted layout (capacitance only) and every other cell from its
-schematic, so a transistor figure is marked "extracted core" when the run
-includes the core.
+margin to the nearer limit. The figures are those of the clean-clone CI run
+of commit d1dbd05 (both configurations, four corners and five fixed-seed
+mismatch samples at tt). The master core is simulated from its extracted
+layout (capacitance only) and every other cell from its schematic, so a
+transistor figure is marked "extracted core" when the run includes the core.
 
 | Row | Limit | Worst | Where | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| ripple-band edge, every corner | 0.95 to 1.05 MHz | 0.969 MHz | slow_cold | 0.019 MHz | extracted core | sim calib, four corners |
-| ripple-band edge, typical | 0.95 to 1.05 MHz | 0.999 MHz | tt | 0.049 MHz | extracted core | sim calib, four corners |
-| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.025 MHz | tt sample 3 | 0.025 MHz | extracted core | sim calib, five samples |
-| attenuation at 4 MHz | 40 dB min | 55.56 dB | slow_hot | 15.56 dB | extracted core | sim calib, four corners |
-| input-referred noise (.noise estimate) | 150 uVrms max | 89.13 uVrms | slow_hot | 60.87 uVrms | extracted core | sim calib, four corners |
-| DONE after reset release | 30 us max | 27.95 us | tt | 2.05 us | extracted core | sim calib, four corners |
-| filter power | 3.2 mW max | 2.53 mW | tt only | 0.67 mW | extracted core | sim calib, four corners |
-| op-amp A unity-gain frequency | 40 MHz min | 63.70 MHz | slow_hot | 23.70 MHz | schematic | sim loop, four corners |
-| op-amp B unity-gain frequency | 40 MHz min | 58.66 MHz | slow_hot | 18.66 MHz | schematic | sim loop, four corners |
-| op-amp A phase margin | 55 deg min | 66.10 deg | fast_hot | 11.10 deg | schematic | sim loop, four corners |
-| op-amp B phase margin | 55 deg min | 85.22 deg | tt | 30.22 deg | schematic | sim loop, four corners |
-| CMFB A phase margin | 45 deg min | 57.27 deg | fast_hot | 12.27 deg | schematic | sim loop, four corners |
-| CMFB B phase margin | 45 deg min | 57.08 deg | fast_hot | 12.08 deg | schematic | sim loop, four corners |
-| reference loop phase margin | 45 deg min | 68.94 deg | fast_hot | 23.94 deg | schematic | sim iref, four corners |
-| reference start-up | 2.0 us max | 1.57 us | slow_hot | 0.43 us | schematic | sim iref, four corners |
-| bias start-up | 10 us max | 2.00 us | tt | 8.00 us | schematic | sim bias, four corners |
-| core DNL (rct_tunecore) | 0.25 LSB max | 0.077 LSB | fast_hot | 0.173 LSB | extracted core | CI run, core bench, four corners |
-| bank B step against bank A (own row) | 0.8 to 1.2 | 0.928 | fast_hot | 0.128 | extracted core | CI run, banks bench, four corners |
-| tuning error, model sweep | 4 % max | 3.10 % | slow_cold | 0.90 % | model | sim model, four corners |
-| model against transistors | 2 % max | 0.00 % | every corner | 2.00 % | model, extracted core | sim model, four corners |
-| logic bench failures | 0 max | 0 | | 0 | RTL | clean-clone CI run |
-| unknown outputs after reset | 0 max | 0 | | 0 | RTL | clean-clone CI run |
-| setup slack, slow corner | 0 ns min | 3.81 ns | | 3.81 ns | flow, routed | sim flow |
-| setup slack, fast corner | 0 ns min | 4.38 ns | | 4.38 ns | flow, routed | sim flow |
-| hold slack, slow corner | 0 ns min | 0.381 ns | | 0.381 ns | flow, routed | sim flow |
-| hold slack, fast corner | 0 ns min | 0.133 ns | | 0.133 ns | flow, routed | sim flow |
-| route violations | 0 max | 0 | | 0 | flow, routed | sim flow |
-| derate in the flow's timing | 5 % min | 5 % | | 0 | flow, routed | sim flow |
-| edge within 3 % (stretch) | 0.97 to 1.03 MHz | 0.969 MHz | slow_cold | -0.001 MHz | extracted core | sim calib, four corners |
-| master off-current (stretch) | 1 uA max | 0.69 uA | fast_hot | 0.31 uA | extracted core | sim calib, four corners |
+| ripple-band edge, every corner | 0.95 to 1.05 MHz | 1.015 MHz | slow_hot | 0.035 MHz | extracted core | CI, calib, four corners |
+| ripple-band edge, typical | 0.95 to 1.05 MHz | 1.002 MHz | tt | 0.048 MHz | extracted core | CI, calib, four corners |
+| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.017 MHz | tt sample 2 | 0.033 MHz | extracted core | CI, calib, five samples |
+| attenuation at 4 MHz | 40 dB min | 55.54 dB | slow_hot | 15.54 dB | extracted core | CI, calib, four corners |
+| input-referred noise (.noise estimate) | 150 uVrms max | 89.29 uVrms | slow_hot | 60.71 uVrms | extracted core | CI, calib, four corners |
+| DONE after reset release | 30 us max | 27.95 us | tt | 2.05 us | extracted core | CI, calib, four corners |
+| filter power | 3.2 mW max | 2.54 mW | tt only | 0.66 mW | extracted core | CI, calib, four corners |
+| op-amp A unity-gain frequency | 40 MHz min | 59.11 MHz | slow_hot | 19.11 MHz | schematic | CI, loop, four corners |
+| op-amp B unity-gain frequency | 40 MHz min | 57.96 MHz | slow_hot | 17.96 MHz | schematic | CI, loop, four corners |
+| op-amp A phase margin | 55 deg min | 65.06 deg | fast_hot | 10.06 deg | schematic | CI, loop, four corners |
+| op-amp B phase margin | 55 deg min | 85.75 deg | tt | 30.75 deg | schematic | CI, loop, four corners |
+| CMFB A phase margin | 45 deg min | 58.21 deg | fast_hot | 13.21 deg | schematic | CI, loop, four corners |
+| CMFB B phase margin | 45 deg min | 58.14 deg | fast_hot | 13.14 deg | schematic | CI, loop, four corners |
+| reference loop phase margin | 45 deg min | 68.94 deg | fast_hot | 23.94 deg | schematic | CI, iref, four corners |
+| reference start-up | 2.0 us max | 1.57 us | slow_hot | 0.43 us | schematic | CI, iref, four corners |
+| bias start-up | 10 us max | 2.00 us | tt | 8.00 us | schematic | CI, bias, four corners |
+| core DNL (rct_tunecore) | 0.25 LSB max | 0.076 LSB | fast_hot | 0.174 LSB | extracted core | CI, core bench, four corners |
+| bank B step against bank A (own row) | 0.8 to 1.2 | 0.928 | fast_hot | 0.128 | extracted core | CI, banks bench, four corners |
+| two-tone IM3 of the slave (own row) | -60 dBc max | -70.29 dBc | slow_hot | 10.29 dB | schematic | CI, linearity, four corners |
+| tuning error, model sweep | 4 % max | 3.06 % | slow_hot | 0.94 % | model | CI, model, four corners |
+| model against transistors | 2 % max | 1.06 % | fast_hot | 0.94 % | model, extracted core | CI, model, four corners |
+| logic bench failures | 0 max | 0 | | 0 | RTL | CI |
+| unknown outputs after reset | 0 max | 0 | | 0 | RTL | CI |
+| setup slack, slow corner | 0 ns min | 3.81 ns | | 3.81 ns | flow, routed | CI, flow |
+| setup slack, fast corner | 0 ns min | 4.38 ns | | 4.38 ns | flow, routed | CI, flow |
+| hold slack, slow corner | 0 ns min | 0.381 ns | | 0.381 ns | flow, routed | CI, flow |
+| hold slack, fast corner | 0 ns min | 0.133 ns | | 0.133 ns | flow, routed | CI, flow |
+| route violations | 0 max | 0 | | 0 | flow, routed | CI, flow |
+| derate in the flow's timing | 5 % min | 5 % | | 0 | flow, routed | CI, flow |
+| edge within 3 % (stretch) | 0.97 to 1.03 MHz | 1.015 MHz | slow_hot | 0.015 MHz | extracted core | CI, calib, four corners |
+| master off-current (stretch) | 1 uA max | 0.69 uA | fast_hot | 0.31 uA | extracted core | CI, calib, four corners |
 
-The 3 % stretch row for the edge is missed at slow_cold by 1 kHz, and a
-stretch row gates nothing. The filter power row holds at tt only, and the
-filter draws 4.10 mW at fast_hot. The items of signoff/pending are printed by
-`signoff run`, and that file gives each with its reason and best figure.
+The 3 % stretch row for the edge is met at every corner (0.990 to 1.015
+MHz) and in the five mismatch samples (0.987 to 1.017 MHz). The filter power
+row holds at tt only, and the filter draws 4.11 mW at fast_hot. The items of
+signoff/pending are printed by `signoff run`, and that file gives each with
+its reason and best figure.
 
 Leaf cells are xschem schematics, the upper levels are SPICE netlists, and
 the logic runs through d_cosim with Verilator. The master core (rct_tunecore)
