@@ -622,3 +622,9 @@ time than the core bench's probe saved.
   27 minutes, and the planted faults add 143 s after the rows. rctune's
   sign-off gets sixteen slots, so that the model bench starts with the
   calib runs.
+- The run of commit 0c31383, with sixteen slots, ended in 26.5 minutes of
+  wall time and 203.1 CPU minutes with every rctune row met, but the four
+  core bench runs of rct_tunecore, which took about 550 s each alone, shared
+  the cores with about thirty processes and passed the bench's 20-minute
+  limit. The core bench's limit is 30 minutes, as the calib and model
+  benches' are.
