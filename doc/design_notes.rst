@@ -628,3 +628,5 @@ time than the core bench's probe saved.
   the cores with about thirty processes and passed the bench's 20-minute
   limit. The core bench's limit is 30 minutes, as the calib and model
   benches' are.
+- The run of commit 6610f82 met every row in both configurations and caught
+  every planted fault in 28.3 minutes of wall time and 216.2 CPU minutes.

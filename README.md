@@ -81,18 +81,14 @@ review cases with their runs. The rctune noise budget splits the noise by
 source, and rctune crossing runs records the block benches at the crossing
 corners.
 
-One clean-clone run of .ci/run on commit 5299c11 took 26.1 minutes of wall
-time on eight cores and 162.5 CPU minutes (bash's time for the build and the
+One clean-clone run of .ci/run on commit 6610f82 took 28.3 minutes of wall
+time on eight cores and 216.2 CPU minutes (bash's time for the build and the
 tests, user plus sys; both configurations SIGNOFF PASS, every planted fault
 caught). The wall time meets the 30 minutes aimed for, and the CPU time
-misses the 120 minutes aimed for, so it is on the pending list with the
-benches' own times. Run by hand at tt on one thread with nothing else
-running, `make bench-time` gave 466 CPU seconds (7.8 minutes) for a calib
-run and 595 (9.9 minutes) for the model bench; the core bench took 321 s
-(5.4 minutes, signoff sim core). The decks that calibrate through the logic
-run at the truncation tolerance trtol=1 to which ngspice lowers its default
-of 7 for circuits with XSPICE devices (rctune design notes, section 12). On
-a machine with two cores the same run needs about 85 minutes.
+misses the 120 minutes aimed for, so it is on the pending list. The benches
+with real parts and the linearity bench added about 54 CPU minutes to the
+run before them (rctune design notes, section 17). On a machine with two
+cores the same run needs about 110 minutes.
 
 ## 2. Tools
 
