@@ -11,8 +11,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, attenuation, check_run_log, final_word, phase_words,  # noqa: E402
-                     ripple_edge, tone_amplitude)
+from measure import (MeasureError, attenuation, check_run_log, final_word, inner_ripple,  # noqa: E402
+                     passband_ripple, phase_words, ripple_edge, tone_amplitude)
 
 TONE_HZ = 250e3
 TONE_IN_V = 0.02
@@ -214,6 +214,8 @@ def main():
     print(f"edge_mhz = {ripple_edge(freq, gain_db) / 1e6:.5f}")
     print(f"done_us = {timing.pop('done_us'):.6g}")
     print(f"atten_4mhz_db = {attenuation(freq, gain_db, STOP_HZ):.3f}")
+    print(f"ripple_db = {passband_ripple(freq, gain_db):.4f}")
+    print(f"ripple_inner_db = {inner_ripple(freq, gain_db):.4f}")
     print(f"dc_gain_db = {gain_db[0]:.4f}")
     for name, value in timing.items():
         print(f"{name} = {value:.6g}")

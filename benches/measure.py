@@ -6,7 +6,9 @@
 The ripple-band edge is the highest frequency, above the last passband peak,
 at which the gain is still within the ripple (0.5 dB) of the largest
 passband gain.  For an ideal even-order Chebyshev response this is also the
-frequency at which the gain falls back to its DC value.
+frequency at which the gain falls back to its DC value, and the passband
+ripple, taken from the sweep's first point to the edge, is then exactly the
+0.5 dB of the design.
 """
 
 import os
@@ -51,28 +53,52 @@ def gain_at(freq, gain_db, target):
 
 
 # ---------------------------------------------------------------- ripple-band edge
-def ripple_edge(freq, gain_db, ripple_db=RIPPLE_DB):
-    """Ripple-band edge in Hz from a gain sweep in dB."""
-    freq, gain_db = _check_sweep(freq, gain_db)
-    dc_db = gain_db[0]
-
-    # passband: everything below the first point 20 dB under DC
-    deep = np.nonzero(gain_db < dc_db - 20.0)[0]
+def _passband(gain_db):
+    """Index of the first point 20 dB under DC, and the local maxima before it."""
+    deep = np.nonzero(gain_db < gain_db[0] - 20.0)[0]
     if deep.size == 0:
         raise MeasureError("the sweep never reaches the stopband")
     stop = deep[0]
-    band = gain_db[: stop + 1]
-    peak_db = float(np.max(band))
+    peaks = [i for i in range(1, stop) if gain_db[i] >= gain_db[i - 1] and gain_db[i] > gain_db[i + 1]]
+    return stop, peaks
 
-    # last local maximum in the passband, or DC for a monotonic response
-    peaks = [i for i in range(1, stop) if band[i] >= band[i - 1] and band[i] > band[i + 1]]
+
+def ripple_edge(freq, gain_db, ripple_db=RIPPLE_DB):
+    """Ripple-band edge in Hz from a gain sweep in dB."""
+    freq, gain_db = _check_sweep(freq, gain_db)
+    stop, peaks = _passband(gain_db)
+    peak_db = float(np.max(gain_db[: stop + 1]))
+
+    # above the last peak, or DC for a monotonic response
     last_peak = peaks[-1] if peaks else 0
-
     level = peak_db - ripple_db
     for i in range(last_peak, stop):
         if gain_db[i] >= level > gain_db[i + 1]:
             return _log_interp(freq, gain_db, i, level)
     raise MeasureError("no ripple-band edge above the last peak")
+
+
+# ---------------------------------------------------------------- passband ripple
+def passband_ripple(freq, gain_db, ripple_db=RIPPLE_DB):
+    """Largest less smallest gain from the sweep's first point to the
+    ripple-band edge, the edge's own level included, in dB."""
+    freq, gain_db = _check_sweep(freq, gain_db)
+    edge = ripple_edge(freq, gain_db, ripple_db)
+    band = gain_db[freq < edge]
+    lowest = min(float(np.min(band)), gain_at(freq, gain_db, edge))
+    return float(np.max(band)) - lowest
+
+
+def inner_ripple(freq, gain_db):
+    """Largest less smallest gain from the sweep's first point to the last
+    passband peak. The roll-off to the edge is left out, so the figure shows
+    how far inside the ripple the low-frequency level and the valley sit."""
+    freq, gain_db = _check_sweep(freq, gain_db)
+    _, peaks = _passband(gain_db)
+    if not peaks:
+        raise MeasureError("no passband peak")
+    inner = gain_db[: peaks[-1] + 1]
+    return float(np.max(inner) - np.min(inner))
 
 
 def attenuation(freq, gain_db, target):

@@ -16,6 +16,11 @@ trim. The filter (the slave) is biquad A (DC gain 4) followed by biquad B,
 each a multiple-feedback section around a two-stage Miller op-amp. Every
 slave capacitor is a code-driven bank of copies of the master's unit, and
 every slave resistor a series-parallel set of one 4.95 kohm rppd unit.
+Op-amp A's finite DC gain and the source resistance lower the gain below
+about 200 kHz, so both sections' Q is set a little under the ideal 0.5 dB
+Chebyshev's. The low-frequency level and the valley then stay inside the
+0.5 dB ripple with the peaks, at every corner and with any source of 0 to
+100 ohm per side.
 
 The master measures the product of an rppd resistor (R2) and a cap_cmim bank
 against half the period of the 1 MHz tuning clock. A mirror leg charges the
@@ -160,8 +165,8 @@ and kit standard cell, and places each on its layout pitch without routing.
 A standard cell takes its size from the kit's LEF (sg13g2_stdcell), and a
 device of a model with no footprint stops the script. The slave's bank
 switches can sit under the MIM capacitors, so the MOS column of the slave is
-an upper bound. The transmission gates of the banks brought the slave's MOS
-column from 47,175 to 83,035 um2.
+an upper bound. Most of the slave's MOS column (79,256 um2) is the banks'
+transmission gates.
 
 The area of each part is listed below.
 
@@ -170,13 +175,13 @@ Part                                              Area um2 Source
 =============================================== ========== ===========================================
 master core, rct_tunecore (111.1 x 131.1 um)        14,566 drawn
 control logic, flow core (131.5 x 128.5 um)         16,903 flow bench, 30 % utilisation
-slave banks, op-amps and resistors                 242,090 device estimate (MIM 154,070, MOS 83,035)
+slave banks, op-amps and resistors                 231,775 device estimate (MIM 145,888, MOS 79,256)
 bias and VCM                                        11,689 device estimate
 master reference                                     6,822 device estimate
 delayed clock, rct_clkd                                941 device estimate (kit cells 49)
 comparator                                             136 device estimate (kit cells 78)
 drivers and gates of the upper levels                  699 device estimate, kit cells of rct_ana, rct_tune and rct_master
-whole macro, without routing                       293,845 script's device total (262,376) and the drawn parts
+whole macro, without routing                       283,530 script's device total (252,061) and the drawn parts
 =============================================== ========== ===========================================
 
 6. Cutoff before and after calibration
@@ -190,6 +195,9 @@ section 4. Over the four corners the edge at code 32 spans 0.844 to
 1.015 MHz. The calibration at fast_cold was not rerun on this design (1.0066
 MHz on the design before the transmission gates, rctune crossing runs,
 section 4).
+The code-32 run was made before the present biquad counts, which moved the
+slave's edge at each corner's calibrated word by 0.1 % or less (rctune
+design notes, section 18), and it was not repeated.
 
 ================== ===================== ======================
 Corner or sample   Edge at code 32, MHz  Calibrated edge, MHz

@@ -94,7 +94,8 @@ and edited as schematics; no generator is kept for them.
   a delay to the simulated response gave the op-amps' effect on each biquad
   (f0 of A 0.963 times, Q 1.035 times; f0 of B 0.930 to 0.939 times, Q 1.02 to
   1.03 times). The sizes chosen against those factors gave an edge of
-  1.003 MHz and 0.54 dB of ripple at code 31.
+  1.003 MHz and 0.54 dB of ripple between the peaks and the valley at
+  code 31. The level below the first peak was not counted (section 18).
 
 4. Op-amp
 =========
@@ -630,3 +631,51 @@ time than the core bench's probe saved.
   benches' are.
 - The run of commit 6610f82 met every row in both configurations and caught
   every planted fault in 28.3 minutes of wall time and 216.2 CPU minutes.
+
+18. Passband ripple
+===================
+
+- Once calib printed the passband ripple (largest less smallest gain from
+  10 kHz to the edge), its run at tt (``signoff sim signoff/rctune.toml
+  calib --corner tt``, before the change) gave 0.774 dB at code 34 against
+  the 0.5 dB of the specification: DC 11.71 dB, peaks 12.37 and 12.47 dB at
+  408 and 924 kHz, valley 11.92 dB. The slave alone at each corner's
+  calibrated word gave 0.70 to 0.82 dB through 100 ohm per side and 0.68 dB
+  at tt through 0 ohm. Between the second peak and the valley alone those
+  decks gave 0.51 to 0.56 dB.
+- The cause is the level below about 200 kHz. Op-amp A's finite DC gain in
+  biquad A's noise gain of 6.6, and the source in series with R1, take 0.1
+  to 0.3 dB off the low-frequency gain, while the high-Q peak is where the
+  sizes put it. The deficit was largest at slow_hot. The sizes had been
+  pre-distorted for the edge and the peaks only, and neither the edge nor
+  the attenuation at 4 MHz sees the low-frequency level.
+- Both sections' Q is now set under the ideal 0.5 dB Chebyshev's, so that
+  the DC level and the valley stay inside the ripple with the peaks. C1 of
+  biquad A went from 19 to 16 n per bank and C1 of biquad B from 45 to 44,
+  biquad A's R3 from 2.5 to 2.55 units, biquad B's R1 and R2 from 4/3 to
+  7/6 units and its R3 from 6 to 6.9 units. R1 and R2 of biquad A are
+  unchanged, so the input resistance and op-amp A's input common mode stay
+  as they were. The counts were chosen with .ac decks of the slave alone
+  (ngspice by hand, schematic, not recorded), at each corner's calibrated
+  word through 0 and 100 ohm per side: a fit of continuous scales on each
+  resistor's units first, then a search over series-parallel sets near it.
+  The set kept holds the second peak above the first at every corner, so
+  that each corner's edge at its word stays within 0.1 % of the earlier
+  design's. With a first peak above the second, the edge fell by up to
+  0.5 % at slow_cold and rose by 0.4 % at slow_hot. Op-amp A's DC gain was
+  not raised, because the op-amp serves both sections and carries the loop
+  and common-mode rows.
+- Checks by hand on the change, one bench at one corner each: calib at
+  slow_hot through 100 ohm gave a ripple of 0.500 dB with 0.440 dB up to
+  the last peak (the figure that shows the margin), edge 1.0150 MHz, 54.04
+  dB at 4 MHz and 82.4 uVrms. The loop bench at fast_hot gave op-amp A
+  65.3 deg (65.1 before). The linearity bench at slow_hot with the driver's
+  common mode at VCM - 50 mV gave op-amp A's tail 6.19 mV below saturation
+  (6.2 before) and IM3 -71.6 dBc. The slave alone at slow_cold at code 18,
+  the code of the worst mismatch sample of the slow_cold draw, gives
+  1.0524 MHz against 1.0528 before.
+- calib through 0 ohm per side was run once by hand at the four corners, on
+  a copy of the tree whose calib deck had the source resistors replaced by
+  0 V sources. It gave a ripple of 0.500 dB at every corner, 0.389 to 0.438
+  dB up to the last peak, edges of 0.9906 to 1.0158 MHz at the same codes
+  as through 100 ohm, 54.04 to 54.94 dB at 4 MHz and 70.3 to 81.4 uVrms.

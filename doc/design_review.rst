@@ -153,6 +153,8 @@ T7   Comparator offset beyond the model's sweep,    medium   A comparator offset
                                                              inside 5 %. Both are open (pending list)                     deviations; ``make mismatch-calib``: 0.972 to 1.056 MHz,
                                                                                                                           deviation 2.9 %, one sample of nine outside 5 %
                                                                                                                           (datasheet, section 12)
+T8   Ripple 0.67 to 0.80 dB once the level below    medium   Both sections' Q set under the ideal's (design notes,        row ripple (calib) at every corner; 0 ohm by hand at the
+     the first peak counts                                   section 18)                                                  four corners
 ==== ============================================== ======== ============================================================ =====================================================
 
 What was seen in each case is given below.
@@ -199,8 +201,10 @@ What was seen in each case is given below.
 
 The calibrated responses held against an ideal 0.5 dB Chebyshev at the same
 edge. Attenuation at 4 MHz was 55.6 to 56.5 dB against 55.9 to 57.1 dB for
-the ideal, ripple 0.51 to 0.56 dB, and DC gain 11.67 to 11.71 dB against
-12.04 dB, because the 100 ohm rppd source is about 125 ohm with its heads.
+the ideal, ripple 0.51 to 0.56 dB between the peaks and the valley (the
+level below the first peak was left out, case T8), and DC gain 11.67 to
+11.71 dB against 12.04 dB, because the 100 ohm rppd source is about 125 ohm
+with its heads.
 
 6. Review of the bank switches
 ==============================

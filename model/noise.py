@@ -11,7 +11,7 @@ are independent, so the differential input-referred power is twice the
 half's. The op-amps' own noise is not in this estimate.
 
 Resistors are counted in rppd units and capacitors in master bank units per
-LSB, as the slave is built: each C is n (44.5 + m) units at word m, and C1
+LSB, as the slave is built: each C is n (43 + m) units at word m, and C1
 floats between the X nodes, so one half sees 2 C1 to ground.
 """
 
@@ -20,7 +20,7 @@ from dataclasses import dataclass
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-FIXED_UNITS = 44.5
+FIXED_UNITS = 43.0
 BAND_HZ = (10e3, 1e6)
 
 
@@ -33,9 +33,9 @@ class Biquad:
     c2_n: int
 
 
-# two banks of n = 19 in A and of n = 45 in B float between the X nodes
-BIQUAD_A = Biquad(r1=1.0, r2=4.0, r3=2.5, c1_n=2 * 19, c2_n=6)
-BIQUAD_B = Biquad(r1=4.0 / 3.0, r2=4.0 / 3.0, r3=6.0, c1_n=2 * 45, c2_n=1)
+# two banks of n = 16 in A and of n = 44 in B float between the X nodes
+BIQUAD_A = Biquad(r1=1.0, r2=4.0, r3=2.55, c1_n=2 * 16, c2_n=6)
+BIQUAD_B = Biquad(r1=7.0 / 6.0, r2=7.0 / 6.0, r3=6.9, c1_n=2 * 44, c2_n=1)
 SOURCE_OHM = 100.0
 
 

@@ -13,8 +13,8 @@ from scipy import signal
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import (MeasureError, attenuation, check_operating_points, final_word, phase_words,  # noqa: E402
-                     ripple_edge, tone_amplitude)
+from measure import (MeasureError, attenuation, check_operating_points, final_word, inner_ripple,  # noqa: E402
+                     passband_ripple, phase_words, ripple_edge, tone_amplitude)
 
 FREQ = np.logspace(4, np.log10(20e6), 2001)
 CLEAN_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
@@ -57,6 +57,67 @@ def test_edge_is_above_the_last_peak_not_the_first():
 def test_edge_of_inverted_response_fails():
     with pytest.raises(MeasureError):
         ripple_edge(FREQ, -chebyshev_db(1.0e6))
+
+
+# ---------------------------------------------------------------- passband ripple
+def lowered_db(gain_db, centre_hz, depth_db, width_decades):
+    """The response with a dip of depth_db, a triangle in log frequency
+    around centre_hz that ends width_decades away on each side."""
+    distance = np.abs(np.log10(FREQ / centre_hz)) / width_decades
+    return gain_db - depth_db * np.clip(1.0 - distance, 0.0, None)
+
+
+def test_ripple_of_ideal_chebyshev():
+    gain_db = chebyshev_db(1.0e6)
+    assert passband_ripple(FREQ, gain_db) == pytest.approx(0.5, abs=1e-3)
+    assert inner_ripple(FREQ, gain_db) == pytest.approx(0.5, abs=2e-3)
+
+
+def test_ripple_counts_a_lowered_dc_gain():
+    """DC 0.2 dB lower, the peaks untouched: a measure that starts at the
+    first peak or takes the valley alone reads 0.5."""
+    gain_db = lowered_db(chebyshev_db(1.0e6), FREQ[0], 0.2, 1.0)
+    assert passband_ripple(FREQ, gain_db) == pytest.approx(0.7, abs=2e-3)
+    assert inner_ripple(FREQ, gain_db) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_ripple_counts_a_lowered_valley():
+    """The valley at 0.71 of the edge 0.3 dB lower and DC as it is, so the
+    smallest gain lies inside the band where the test above had it at DC."""
+    gain_db = lowered_db(chebyshev_db(1.0e6), 0.7071e6, 0.3, 0.05)
+    assert passband_ripple(FREQ, gain_db) == pytest.approx(0.8, abs=5e-3)
+    assert inner_ripple(FREQ, gain_db) == pytest.approx(0.8, abs=5e-3)
+
+
+def test_ripple_below_the_design_counts_the_edge():
+    """A 0.3 dB Chebyshev: its own ripple is 0.3 dB, and the band runs on to
+    the 0.5 dB edge, whose level is the smallest gain."""
+    gain_db = chebyshev_db(1.0e6, ripple_db=0.3)
+    assert passband_ripple(FREQ, gain_db) == pytest.approx(0.5, abs=1e-3)
+    assert inner_ripple(FREQ, gain_db) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_ripple_ignores_the_gain_level():
+    gain_db = chebyshev_db(1.0e6, gain=1.0, ripple_db=1.0)
+    assert passband_ripple(FREQ, gain_db) == pytest.approx(1.0, abs=2e-3)
+
+
+@pytest.mark.parametrize(
+    "freq, gain",
+    [
+        (FREQ[:4], np.zeros(4)),
+        (FREQ, chebyshev_db(1.0e6)[:-1]),
+        (FREQ[::-1], chebyshev_db(1.0e6)),
+        (FREQ, np.where(FREQ > 3e5, np.nan, chebyshev_db(1.0e6))),
+        (FREQ, np.zeros(FREQ.size)),
+        (FREQ, -chebyshev_db(1.0e6)),
+    ],
+)
+def test_ripple_of_garbled_sweeps_fails(freq, gain):
+    with pytest.raises(MeasureError):
+        passband_ripple(freq, gain)
+    with pytest.raises(MeasureError):
+        inner_ripple(freq, gain)
 
 
 # ---------------------------------------------------------------- attenuation

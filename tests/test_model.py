@@ -320,18 +320,18 @@ def test_slave_noise_of_resistors_at_dc():
     add, and the density is flat over 10 kHz to 1 MHz. Fails on a lost
     factor of 2 between the halves or on 8kT."""
     r_unit, kelvin = 4950.0, 300.15
-    r1a, r2a, r3a = r_unit + 100.0, 4 * r_unit, 2.5 * r_unit
-    r1b, r2b, r3b = 4 / 3 * r_unit, 4 / 3 * r_unit, 6 * r_unit
+    r1a, r2a, r3a = r_unit + 100.0, 4 * r_unit, 2.55 * r_unit
+    r1b, r2b, r3b = 7 / 6 * r_unit, 7 / 6 * r_unit, 6.9 * r_unit
 
     def section(r1, r2, r3):
         return r1 + r1 ** 2 / r2 + r3 * (1 + r1 / r2) ** 2
 
     ohms = section(r1a, r2a, r3a) + section(r1b, r2b, r3b) / (r2a / r1a) ** 2
     expected = (2 * 4 * model.noise.BOLTZMANN * kelvin * ohms * (1e6 - 10e3)) ** 0.5
-    assert expected == pytest.approx(33.6094e-6, rel=1e-5)
+    assert expected == pytest.approx(34.3062e-6, rel=1e-5)
 
     total, shares = model.noise.input_noise(29, r_unit, 1e-19, 27.0)
-    assert total == pytest.approx(33.6094e-6, rel=1e-5)
+    assert total == pytest.approx(34.3062e-6, rel=1e-5)
     assert total == pytest.approx(expected, rel=1e-6)
     assert shares["source"] == pytest.approx(100.0 / ohms, rel=1e-6)
     assert shares["A.R3"] == pytest.approx(r3a * (1 + r1a / r2a) ** 2 / ohms, rel=1e-6)
