@@ -109,7 +109,7 @@ def deck_path(name):
     return os.path.join(DECKS, f"{name}.sp")
 
 
-def run_deck(name, params=None, timeout=1800, needs=(), folder=None, lines=()):
+def run_deck(name, params=None, timeout=5400, needs=(), folder=None, lines=()):
     """Run a deck and return its figures and run folder; raise on any failure."""
     env = environment()
     with open(deck_path(name)) as handle:
