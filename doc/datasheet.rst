@@ -88,7 +88,7 @@ fast_hot (ff, 1.32 V, 85 C, bcs), and the mismatch samples are five
 fixed-seed samples at tt. The master core is simulated from its extracted
 layout (capacitance only) and every other cell from its schematic, so the
 transistor figures are labelled "extracted core". The figures are those of
-the clean-clone CI run of commit d1dbd05, which met every row below and
+the clean-clone CI run of commit c8d70a0, which met every row below and
 caught all four planted faults (miller_no_rz, truncate_round,
 layout_bit_swap and select_msb_swap). The core DNL is the figure of the core
 bench that signoff/rct_tunecore.toml runs on the extracted core.
@@ -98,23 +98,24 @@ Row                                Bench     Limit            Worst       Where 
 ================================== ========= ================ =========== ============ =========== =====================
 ripple-band edge, every corner     calib     0.95 to 1.05 MHz 1.015 MHz   slow_hot     0.035 MHz   extracted core
 ripple-band edge, typical          calib     0.95 to 1.05 MHz 1.002 MHz   tt           0.048 MHz   extracted core
-ripple-band edge, mismatch samples calib     0.95 to 1.05 MHz 1.017 MHz   tt sample 2  0.033 MHz   extracted core, see the note below
-attenuation at 4 MHz               calib     40 dB min        55.54 dB    slow_hot     15.54 dB    extracted core
-input-referred noise               calib     150 uVrms max    89.29 uVrms slow_hot     60.71 uVrms extracted core
+ripple-band edge, mismatch samples calib     0.95 to 1.05 MHz 1.028 MHz   tt sample 1  0.022 MHz   extracted core, see the note below
+attenuation at 4 MHz               calib     40 dB min        54.04 dB    slow_hot     14.04 dB    extracted core
+passband ripple, DC to the edge    calib     0.5 dB max       0.500 dB    every corner 0           extracted core, see the note below
+input-referred noise               calib     150 uVrms max    82.41 uVrms slow_hot     67.59 uVrms extracted core
 DONE after reset release           calib     30 us max        27.95 us    tt           2.05 us     extracted core
 filter power                       calib     3.2 mW max       2.54 mW     tt only      0.66 mW     extracted core
-op-amp A unity-gain frequency      loop      40 MHz min       59.11 MHz   slow_hot     19.11 MHz   schematic
-op-amp B unity-gain frequency      loop      40 MHz min       57.96 MHz   slow_hot     17.96 MHz   schematic
-op-amp A phase margin              loop      55 deg min       65.06 deg   fast_hot     10.06 deg   schematic
-op-amp B phase margin              loop      55 deg min       85.75 deg   tt           30.75 deg   schematic
-CMFB A phase margin                loop      45 deg min       58.21 deg   fast_hot     13.21 deg   schematic
-CMFB B phase margin                loop      45 deg min       58.14 deg   fast_hot     13.14 deg   schematic
+op-amp A unity-gain frequency      loop      40 MHz min       59.18 MHz   slow_hot     19.18 MHz   schematic
+op-amp B unity-gain frequency      loop      40 MHz min       58.05 MHz   slow_hot     18.05 MHz   schematic
+op-amp A phase margin              loop      55 deg min       65.32 deg   fast_hot     10.32 deg   schematic
+op-amp B phase margin              loop      55 deg min       85.53 deg   tt           30.53 deg   schematic
+CMFB A phase margin                loop      45 deg min       58.29 deg   fast_hot     13.29 deg   schematic
+CMFB B phase margin                loop      45 deg min       58.46 deg   fast_hot     13.46 deg   schematic
 reference loop phase margin        iref      45 deg min       68.94 deg   fast_hot     23.94 deg   schematic
 reference start-up                 iref      2.0 us max       1.57 us     slow_hot     0.43 us     schematic
 bias start-up                      bias      10 us max        2.00 us     tt           8.00 us     schematic
 core DNL (rct_tunecore)            core      0.25 LSB max     0.076 LSB   fast_hot     0.174 LSB   extracted core
-two-tone IM3 (own row)             linearity -60 dBc max      -70.29 dBc  slow_hot     10.29 dB    schematic
-tuning error, model sweep          model     4 % max          3.06 %      slow_hot     0.94 %      model
+two-tone IM3 (own row)             linearity -60 dBc max      -71.56 dBc  slow_hot     11.56 dB    schematic
+tuning error, model sweep          model     4 % max          3.10 %      slow_hot     0.90 %      model
 model against transistors          model     2 % max          1.06 %      fast_hot     0.94 %      model, extracted core
 logic bench failures               rtl       0 max            0                        0           RTL
 unknown outputs after reset        rtl       0 max            0                        0           RTL
@@ -134,21 +135,31 @@ one mismatch draw where a drawn bank would have independent units. Separate
 instances (about 15,600 units) were not tried, because of the calib bench's
 run time.
 
+The passband ripple is the largest less the smallest gain from 10 kHz to
+the edge. Because the edge is where the gain has fallen 0.5 dB below its
+largest value, the figure reads exactly 0.500 dB whenever the low-frequency
+level and the valley stay inside the ripple, and their margin shows in the
+ripple up to the last peak, given in the table of words below. Through a
+0 ohm source in place of 100 ohm that figure is 0.389 to 0.438 dB (calib by
+hand at the four corners, rctune design notes, section 18).
+
 The stretch row for a 3 % edge is met at every corner and in the five
 mismatch samples. The filter power row holds at tt only; at fast_hot the
 filter draws 4.11 mW.
 
-The master's words and the latched code at each corner are given below, with
-the model's prediction beside them.
+The master's words, the latched code, the edge and the ripple up to the last
+peak at each corner are given below, with the model's prediction beside
+them.
 
-========== ================ ===== ========= ================ ====== =========
-Corner     Words m1 to m4   Code  Edge MHz  Model words      Model  Model MHz
-========== ================ ===== ========= ================ ====== =========
-tt         34, 34, 34, 34   34    1.0024    34, 34, 34, 34   34     1.0024
-slow_cold  24, 24, 23, 23   22    0.9904    24, 24, 23, 23   22     0.9904
-slow_hot   23, 23, 21, 21   19    1.0148    23, 23, 21, 21   19     1.0148
-fast_hot   42, 41, 46, 46   51    0.9952    42, 42, 46, 46   50     1.0057
-========== ================ ===== ========= ================ ====== =========
+========== ================ ===== ========= ============== ================ ====== =========
+Corner     Words m1 to m4   Code  Edge MHz  Ripple to the  Model words      Model  Model MHz
+                                            last peak, dB
+========== ================ ===== ========= ============== ================ ====== =========
+tt         34, 34, 34, 34   34    1.0018    0.406          34, 34, 34, 34   34     1.0018
+slow_cold  24, 24, 23, 23   22    0.9898    0.366          24, 24, 23, 23   22     0.9898
+slow_hot   23, 23, 21, 21   19    1.0150    0.440          23, 23, 21, 21   19     1.0150
+fast_hot   42, 41, 46, 46   51    0.9947    0.388          42, 42, 46, 46   50     1.0052
+========== ================ ===== ========= ============== ================ ====== =========
 
 At fast_hot the model's second word is 42 where the circuit's is 41, so its
 code is 50 against 51 and its edge 1.06 % higher, inside the 2 % of its row.
@@ -188,38 +199,36 @@ whole macro, without routing                       283,530 script's device total
 ======================================
 
 Before the first result CODE holds 32. The edge of the slave alone at code
-32 (``make spread-code32``, the model bench's slave deck, run on commit
-d1dbd05) is listed below beside the calibrated edge from the calib bench of
-section 4. Over the four corners the edge at code 32 spans 0.844 to
-1.241 MHz (-16 % to +24 %), and calibration brings it to 0.990 to
-1.015 MHz. The calibration at fast_cold was not rerun on this design (1.0066
-MHz on the design before the transmission gates, rctune crossing runs,
-section 4).
-The code-32 run was made before the present biquad counts, which moved the
-slave's edge at each corner's calibrated word by 0.1 % or less (rctune
-design notes, section 18), and it was not repeated.
+32 at the four corners is the model bench's figure (edge_code32_mhz, the
+model's slave deck) from the CI run of section 4, and is listed below
+beside the calibrated edge from the calib bench of the same run. Over the
+four corners the edge at code 32 spans 0.844 to 1.241 MHz (-16 % to +24 %),
+and calibration brings it to 0.990 to 1.015 MHz.
+
+The fast_cold row and the mismatch samples at code 32 come from ``make
+spread-code32`` on commit d1dbd05, on the earlier biquad counts, and were
+not rerun. Those samples are other mismatch draws than the CI run's, whose
+words differ although the master is the same, so the two columns of a
+sample do not belong to one draw. In that run sample 4's slave deck at code
+32 needed ngspice's transient fallback, which the deck counts as a failure,
+so it has no figure there. The calibration at fast_cold was not rerun on
+this design (1.0066 MHz on the design before the transmission gates, rctune
+crossing runs, section 4).
 
 ================== ===================== ======================
 Corner or sample   Edge at code 32, MHz  Calibrated edge, MHz
 ================== ===================== ======================
-tt                 1.0281                1.0024
-slow_cold          0.8607                0.9904
-slow_hot           0.8442                1.0148
-fast_hot           1.2410                0.9952
+tt                 1.0277                1.0018
+slow_cold          0.8606                0.9898
+slow_hot           0.8439                1.0150
+fast_hot           1.2409                0.9947
 fast_cold          1.2686                not rerun
-tt sample 1        1.0268                0.9998
-tt sample 2        1.0260                1.0171
-tt sample 3        1.0226                1.0020
-tt sample 4        no figure             1.0006
-tt sample 5        1.0273                0.9865
+tt sample 1        1.0268                1.0278
+tt sample 2        1.0260                0.9898
+tt sample 3        1.0226                1.0002
+tt sample 4        no figure             1.0130
+tt sample 5        1.0273                0.9897
 ================== ===================== ======================
-
-In sample 4 the slave deck's operating point at code 32 needs ngspice's
-transient fallback, which the deck counts as a failure, so that sample has
-no figure at code 32. On the design before the transmission gates the same
-deck with a 10 Gohm node shunt in place of 1 Tohm converged in all five
-samples and moved the others by up to 0.03 %. That was not rerun, and the
-deck keeps 1 Tohm, as the calib bench's .ac does.
 
 7. Noise
 ========
@@ -227,22 +236,22 @@ deck keeps 1 Tohm, as the calib bench's .ac does.
 The input-referred noise from 10 kHz to 1 MHz is an estimate from .noise at
 the latched word with the master powered down, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The calib
-bench gives 77.6 to 89.3 uVrms over the corners (89.3 at slow_hot, against
+bench gives 71.2 to 82.4 uVrms over the corners (82.4 at slow_hot, against
 150, the CI run of section 4). The noise budget run (rctune noise budget,
-section 1), made on the design before the transmission gates and not rerun,
-splits the slow_hot figure by source at word 19: the slave's resistors give
-90 % of the noise power and R3 of biquad B alone 66 %. The model's estimate from the
-resistors alone, with ideal op-amps, is given below beside the calib bench's
-total. At slow_hot it reads 8 % below the resistors' part on transistors
-(84.8 uVrms in the noise budget run).
+section 1), made on the design before the transmission gates and the
+present biquad counts and not rerun, splits the slow_hot figure of that
+design by source at word 19: the slave's resistors gave 90 % of the noise
+power and R3 of biquad B alone 66 %. The model's estimate from the
+resistors alone, with ideal op-amps, is given below beside the calib
+bench's total, both from the CI run of section 4.
 
 ========== ========== ================== ===================== ================
 Corner     Code       Model, resistors   B.R3 share (model)    calib .noise
 ========== ========== ================== ===================== ================
-tt         34         69.61 uVrms        71.4 %                79.56 uVrms
-slow_cold  22         68.25 uVrms        72.4 %                77.62 uVrms
-slow_hot   19         77.91 uVrms        70.2 %                89.29 uVrms
-fast_hot   51         72.85 uVrms        71.5 %                84.80 uVrms
+tt         34         63.13 uVrms        68.8 %                73.13 uVrms
+slow_cold  22         61.37 uVrms        69.5 %                71.19 uVrms
+slow_hot   19         70.51 uVrms        67.3 %                82.41 uVrms
+fast_hot   51         66.36 uVrms        69.2 %                77.79 uVrms
 ========== ========== ================== ===================== ================
 
 8. Duty cycle of CLK
@@ -254,19 +263,17 @@ tuned capacitance. Both figures below are given per 1 % of CLK duty above
 falls and the edge rises. The model bench shifts the window by 1 % of the
 period each way and prints the unquantized word's shift
 (duty_word_lsb_per_pct) and the slave's edge change (duty_edge_pct_per_pct).
-The figures are from the model bench runs of section 4. Those runs printed
-the word's shift per 1 % of longer window, and it is given here with its
-sign reversed.
+The figures are from the model bench runs of the CI run of section 4.
 
 The sensitivity at each corner is listed below.
 
 ========== =================== ======================
 Corner     Word per 1 % duty   Edge per 1 % duty
 ========== =================== ======================
-tt         -1.78 LSB           +2.28 %
-slow_cold  -1.50 LSB           +2.30 %
-slow_hot   -1.47 LSB           +2.32 %
-fast_hot   -2.18 LSB           +2.29 %
+tt         -1.78 LSB           +2.23 %
+slow_cold  -1.51 LSB           +2.20 %
+slow_hot   -1.46 LSB           +2.24 %
+fast_hot   -2.18 LSB           +2.28 %
 ========== =================== ======================
 
 With the tuning error at 3.1 % against 4 %, a duty error of 0.4 % takes the
@@ -309,7 +316,7 @@ comparator offset, mV             -0.030      +0.119      +0.133      -1.166
 comparator aperture, ns           -0.005      +0.061      +0.001      +0.130
 window with start delay, ns       498.15      497.96      498.24      498.45
 sweep codes                     32 to 35    20 to 22    18 to 21    48 to 51
-tuning error, %                     2.82        2.05        3.06        2.75
+tuning error, %                     2.77        2.01        3.10        2.70
 ============================ =========== =========== =========== ===========
 
 Bank B's increment per code, taken with SW1 high less bank A's, is 9 % below
@@ -395,10 +402,10 @@ section 4 are listed below.
 ========== ====== ========= ============ ==========
 Corner     Word   Edge MHz  IM3, dBc     THD, dB
 ========== ====== ========= ============ ==========
-tt         34     1.0013    -80.97       -80.89
-slow_cold  21     1.0046    -76.75       -79.17
-slow_hot   20     0.9982    -70.29       -72.18
-fast_hot   50     1.0053    -81.23       -82.59
+tt         34     1.0010    -82.60       -80.74
+slow_cold  21     1.0040    -77.40       -78.89
+slow_hot   20     0.9988    -71.56       -72.03
+fast_hot   50     1.0046    -82.73       -82.41
 ========== ====== ========= ============ ==========
 
 With the NMOS switches alone the same bench gave -58.2 dBc and -54.5 dB at
@@ -407,9 +414,14 @@ slow_cold (word 20).
 The driving stage's common mode may lie within VCM +-50 mV. Op-amp A's input
 pair sits in an isolated p-well on its tail node, so its tail keeps its
 headroom when the driver's common mode is low. ``make cm-window`` runs the
-linearity bench at slow_cold with the source's common mode moved, and a run
-at slow_hot was made by hand with the same bench (both on commit d1dbd05).
-The tail's margin is its drain-source voltage above saturation.
+linearity bench at slow_cold with the source's common mode moved, and runs
+at slow_hot were made by hand with the same bench (all on commit d1dbd05,
+on the earlier biquad counts). The tail's margin is its drain-source
+voltage above saturation. On the present counts the run at slow_hot with
+the offset at -50 mV, by hand, gave a tail margin of -6.19 mV, an edge of
+0.9988 MHz and IM3 of -71.56 dBc (rctune design notes, section 18). Biquad
+A's R1 and R2, which set op-amp A's input common mode, are the same in both
+designs.
 
 ========== ========== ============== ========= ============ ==========
 Corner     Offset mV  Tail A, mV     Edge MHz  IM3, dBc     THD, dB

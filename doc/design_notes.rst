@@ -631,6 +631,16 @@ time than the core bench's probe saved.
   benches' are.
 - The run of commit 6610f82 met every row in both configurations and caught
   every planted fault in 28.3 minutes of wall time and 216.2 CPU minutes.
+- The clean-clone CI run of commit 3537990 took 40.1 minutes and gave no
+  calib figure. Every calib run, three of the four model bench runs and
+  every core bench run ran past the 30-minute limit. On this host one calib
+  run at tt takes 1221 CPU seconds with the earlier biquad counts and 1218 s
+  with the present ones (the bench-time command, both at once, by hand),
+  against 466 s on the host of the earlier records, so the host is about
+  2.6 times slower and the change of counts costs nothing. The calib, model
+  and core benches, and the model bench's own decks, have a 90-minute limit.
+- The run of commit c8d70a0 met every row in both configurations and caught
+  every planted fault in 58.5 minutes of wall time and 447.0 CPU minutes.
 
 18. Passband ripple
 ===================
@@ -674,6 +684,12 @@ time than the core bench's probe saved.
   (6.2 before) and IM3 -71.6 dBc. The slave alone at slow_cold at code 18,
   the code of the worst mismatch sample of the slow_cold draw, gives
   1.0524 MHz against 1.0528 before.
+- In the CI run of commit c8d70a0 the ripple up to the last peak is 0.366
+  to 0.440 dB over the corners and 0.379 to 0.408 dB in the five mismatch
+  samples. The samples' words differ from the earlier run's although the
+  master is the same, so the changed netlist gave them other mismatch
+  draws, and their edges (0.990 to 1.028 MHz) are not an effect of the
+  counts.
 - calib through 0 ohm per side was run once by hand at the four corners, on
   a copy of the tree whose calib deck had the source resistors replaced by
   0 V sources. It gave a ripple of 0.500 dB at every corner, 0.389 to 0.438

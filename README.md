@@ -23,7 +23,7 @@ slave banks and powers the master down.
 
 Every row of the specification is listed below at its worst corner, with its
 margin to the nearer limit. The figures are those of the clean-clone CI run
-of commit d1dbd05 (both configurations, four corners and five fixed-seed
+of commit c8d70a0 (both configurations, four corners and five fixed-seed
 mismatch samples at tt). The master core is simulated from its extracted
 layout (capacitance only) and every other cell from its schematic, so a
 transistor figure is marked "extracted core" when the run includes the core.
@@ -32,24 +32,25 @@ transistor figure is marked "extracted core" when the run includes the core.
 |---|---|---|---|---|---|---|
 | ripple-band edge, every corner | 0.95 to 1.05 MHz | 1.015 MHz | slow_hot | 0.035 MHz | extracted core | CI, calib, four corners |
 | ripple-band edge, typical | 0.95 to 1.05 MHz | 1.002 MHz | tt | 0.048 MHz | extracted core | CI, calib, four corners |
-| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.017 MHz | tt sample 2 | 0.033 MHz | extracted core | CI, calib, five samples |
-| attenuation at 4 MHz | 40 dB min | 55.54 dB | slow_hot | 15.54 dB | extracted core | CI, calib, four corners |
-| input-referred noise (.noise estimate) | 150 uVrms max | 89.29 uVrms | slow_hot | 60.71 uVrms | extracted core | CI, calib, four corners |
+| ripple-band edge, mismatch samples | 0.95 to 1.05 MHz | 1.028 MHz | tt sample 1 | 0.022 MHz | extracted core | CI, calib, five samples |
+| attenuation at 4 MHz | 40 dB min | 54.04 dB | slow_hot | 14.04 dB | extracted core | CI, calib, four corners |
+| passband ripple, DC to the edge | 0.5 dB max | 0.500 dB | every corner | 0 | extracted core | CI, calib, four corners |
+| input-referred noise (.noise estimate) | 150 uVrms max | 82.41 uVrms | slow_hot | 67.59 uVrms | extracted core | CI, calib, four corners |
 | DONE after reset release | 30 us max | 27.95 us | tt | 2.05 us | extracted core | CI, calib, four corners |
 | filter power | 3.2 mW max | 2.54 mW | tt only | 0.66 mW | extracted core | CI, calib, four corners |
-| op-amp A unity-gain frequency | 40 MHz min | 59.11 MHz | slow_hot | 19.11 MHz | schematic | CI, loop, four corners |
-| op-amp B unity-gain frequency | 40 MHz min | 57.96 MHz | slow_hot | 17.96 MHz | schematic | CI, loop, four corners |
-| op-amp A phase margin | 55 deg min | 65.06 deg | fast_hot | 10.06 deg | schematic | CI, loop, four corners |
-| op-amp B phase margin | 55 deg min | 85.75 deg | tt | 30.75 deg | schematic | CI, loop, four corners |
-| CMFB A phase margin | 45 deg min | 58.21 deg | fast_hot | 13.21 deg | schematic | CI, loop, four corners |
-| CMFB B phase margin | 45 deg min | 58.14 deg | fast_hot | 13.14 deg | schematic | CI, loop, four corners |
+| op-amp A unity-gain frequency | 40 MHz min | 59.18 MHz | slow_hot | 19.18 MHz | schematic | CI, loop, four corners |
+| op-amp B unity-gain frequency | 40 MHz min | 58.05 MHz | slow_hot | 18.05 MHz | schematic | CI, loop, four corners |
+| op-amp A phase margin | 55 deg min | 65.32 deg | fast_hot | 10.32 deg | schematic | CI, loop, four corners |
+| op-amp B phase margin | 55 deg min | 85.53 deg | tt | 30.53 deg | schematic | CI, loop, four corners |
+| CMFB A phase margin | 45 deg min | 58.29 deg | fast_hot | 13.29 deg | schematic | CI, loop, four corners |
+| CMFB B phase margin | 45 deg min | 58.46 deg | fast_hot | 13.46 deg | schematic | CI, loop, four corners |
 | reference loop phase margin | 45 deg min | 68.94 deg | fast_hot | 23.94 deg | schematic | CI, iref, four corners |
 | reference start-up | 2.0 us max | 1.57 us | slow_hot | 0.43 us | schematic | CI, iref, four corners |
 | bias start-up | 10 us max | 2.00 us | tt | 8.00 us | schematic | CI, bias, four corners |
 | core DNL (rct_tunecore) | 0.25 LSB max | 0.076 LSB | fast_hot | 0.174 LSB | extracted core | CI, core bench, four corners |
 | bank B step against bank A (own row) | 0.8 to 1.2 | 0.928 | fast_hot | 0.128 | extracted core | CI, banks bench, four corners |
-| two-tone IM3 of the slave (own row) | -60 dBc max | -70.29 dBc | slow_hot | 10.29 dB | schematic | CI, linearity, four corners |
-| tuning error, model sweep | 4 % max | 3.06 % | slow_hot | 0.94 % | model | CI, model, four corners |
+| two-tone IM3 of the slave (own row) | -60 dBc max | -71.56 dBc | slow_hot | 11.56 dB | schematic | CI, linearity, four corners |
+| tuning error, model sweep | 4 % max | 3.10 % | slow_hot | 0.90 % | model | CI, model, four corners |
 | model against transistors | 2 % max | 1.06 % | fast_hot | 0.94 % | model, extracted core | CI, model, four corners |
 | logic bench failures | 0 max | 0 | | 0 | RTL | CI |
 | unknown outputs after reset | 0 max | 0 | | 0 | RTL | CI |
@@ -62,8 +63,17 @@ transistor figure is marked "extracted core" when the run includes the core.
 | edge within 3 % (stretch) | 0.97 to 1.03 MHz | 1.015 MHz | slow_hot | 0.015 MHz | extracted core | CI, calib, four corners |
 | master off-current (stretch) | 1 uA max | 0.69 uA | fast_hot | 0.31 uA | extracted core | CI, calib, four corners |
 
+The passband ripple is the largest less the smallest gain from 10 kHz to
+the edge. The edge is where the gain has fallen 0.5 dB below its largest
+value, so the figure reads exactly 0.500 dB whenever the low-frequency level
+and the valley stay inside the ripple. Their margin shows in the ripple up
+to the last peak (ripple_inner_db), 0.366 to 0.440 dB over the corners and
+0.379 to 0.408 dB in the mismatch samples of that run. Through a 0 ohm
+source in place of 100 ohm it is 0.389 to 0.438 dB (calib by hand at the
+four corners, rctune design notes, section 18).
+
 The 3 % stretch row for the edge is met at every corner (0.990 to 1.015
-MHz) and in the five mismatch samples (0.987 to 1.017 MHz). The filter power
+MHz) and in the five mismatch samples (0.990 to 1.028 MHz). The filter power
 row holds at tt only, and the filter draws 4.11 mW at fast_hot. The items of
 signoff/pending are printed by `signoff run`, and that file gives each with
 its reason and best figure.
@@ -81,14 +91,14 @@ review cases with their runs. The rctune noise budget splits the noise by
 source, and rctune crossing runs records the block benches at the crossing
 corners.
 
-One clean-clone run of .ci/run on commit 6610f82 took 28.3 minutes of wall
-time on eight cores and 216.2 CPU minutes (bash's time for the build and the
+One clean-clone run of .ci/run on commit c8d70a0 took 58.5 minutes of wall
+time on eight cores and 447.0 CPU minutes (bash's time for the build and the
 tests, user plus sys; both configurations SIGNOFF PASS, every planted fault
-caught). The wall time meets the 30 minutes aimed for, and the CPU time
-misses the 120 minutes aimed for, so it is on the pending list. The benches
-with real parts and the linearity bench added about 54 CPU minutes to the
-run before them (rctune design notes, section 17). On a machine with two
-cores the same run needs about 110 minutes.
+caught). Both miss the 30 and 120 minutes aimed for, so they are on the
+pending list. That host runs one calib run at tt in 1220 CPU seconds, with
+the present biquad counts and with the earlier ones alike, where the host
+of the earlier records took 466 s (rctune design notes, section 17), and
+the calib, model and core benches have a 90-minute limit for it.
 
 ## 2. Tools
 
@@ -103,8 +113,8 @@ is on the pending list.
 ## 3. Use
 
 The main job is a calibration at the typical corner, with the extracted
-master core and the schematics of the other cells. It runs for about 8
-minutes on one core and prints the latched word (code), the four phase words
+master core and the schematics of the other cells. It runs for about 20
+minutes on one core of the host of section 1 and prints the latched word (code), the four phase words
 (m1 to m4), the ripple-band edge (edge_mhz) and DONE's time after reset
 release (done_us) among its first figures, then the other figures of the
 calib bench:
