@@ -114,10 +114,10 @@ is on the pending list.
 
 The main job is a calibration at the typical corner, with the extracted
 master core and the schematics of the other cells. It runs for about 20
-minutes on one core of the host of section 1 and prints the latched word (code), the four phase words
-(m1 to m4), the ripple-band edge (edge_mhz) and DONE's time after reset
-release (done_us) among its first figures, then the other figures of the
-calib bench:
+minutes on one core of the host of section 1 and prints the latched word
+(code), the four phase words (m1 to m4), the ripple-band edge (edge_mhz) and
+DONE's time after reset release (done_us) among its first figures, then the
+other figures of the calib bench:
 
     make calib
 
